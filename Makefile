@@ -1,0 +1,51 @@
+# ditvlna build
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/ditvlna.toml
+TOOLS := ngspice verilator signoff iverilog patch
+PYTHON_MODULES := numpy skrf scipy pytest
+
+.PHONY: all setup check-env main test pytest signoff device clean
+
+all: check-env rtl
+
+include mk/rtl.mk
+
+# Install the Python packages that the benches and tests import
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+# Stop early on a missing kit, tool or package
+check-env:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: no ihp-sg13g2 models under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
+	@for module in $(PYTHON_MODULES); do $(PYTHON) -c "import $$module" 2>/dev/null || { echo "error: Python module $$module is missing (run make setup)"; exit 1; }; done
+
+# Whole circuit at the typical corner
+main: setup all
+	signoff sim $(CONFIG) top --corner tt
+
+# Unit tests, then sign-off of every configuration
+test: setup all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+device: all
+	signoff sim $(CONFIG) device --corner tt
+
+clean:
+	rm -rf build

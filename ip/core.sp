@@ -1,0 +1,175 @@
+* ditvlna core
+.subckt core E1P E1N ET1 B1P B1N C1P C1N B2P B2N C2P C2N VB VQM VSET SREP PG
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD VSS
+
+* --- RF section ---
+* stage 1 common-base pair
+xq1p C1P B1P E1P VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
+xq1n C1N B1N E1N VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
+
+* stage 1 degeneration at the T1 emitter tap
+xre1_1 ET1 VSS VSS rppd w=5u l=9.1u  ; unit resistor, D at J per unit
+xre1_2 ET1 VSS VSS rppd w=5u l=9.1u  ; unit resistor, D at J per unit
+
+* stage 2 common-emitter pair
+xq2p1 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p2 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p3 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p4 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p5 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p6 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p7 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p8 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p9 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2p10 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n1 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n2 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n3 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n4 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n5 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n6 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n7 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n8 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n9 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+xq2n10 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
+
+* stage 2 degeneration where the emitters meet
+xre2_1 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_2 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_3 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_4 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_5 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_6 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_7 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_8 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_9 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_10 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_11 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_12 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_13 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_14 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_15 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_16 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_17 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_18 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_19 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_20 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+
+* Q2 neutralisation
+* Each dummy has its base and emitter on the opposite base, so only its base-collector
+* junction is left between the collector and that base, tracking Cbc of the pair.
+xqdp1 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp2 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp3 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp4 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp5 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp6 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp7 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp8 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp9 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdp10 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn1 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn2 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn3 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn4 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn5 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn6 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn7 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn8 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn9 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+xqdn10 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+
+* replica
+xqr1 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr2 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr3 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr4 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
+xrer_1 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_2 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_3 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_4 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_5 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_6 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_7 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xrer_8 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+
+* Qm follower
+xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator
+xrem VQM VSS VSS rppd w=5u l=9.1u  ; unit resistor
+
+* estimated wire loads
+xwc1p C1P VSS cparasitic c=3f
+xwc1n C1N VSS cparasitic c=3f
+xwb2p B2P VSS cparasitic c=6f
+xwb2n B2N VSS cparasitic c=6f
+xwc2p C2P VSS cparasitic c=6f
+xwc2n C2N VSS cparasitic c=6f
+
+* --- bias section ---
+* 6-bit DAC into Rset
+* Every cell is a set of 1u/2u PMOS fingers at 0.39 uA, a copy of the PG diode finger.
+xdfix VSET PG VDD VDD sg13_lv_pmos w=352u l=2u ng=352 as=67.03p ad=67.03p ps=487.1u pd=487.1u  ; fixed part, 0.844 of nominal
+xdhalf VSET GHALF VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half LSB
+xd0 VSET G0 VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u  ; 1 LSB, 0.48 % of nominal
+xd1 VSET G1 VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u  ; 2 LSB
+xd2 VSET G2 VDD VDD sg13_lv_pmos w=8u l=2u ng=8 as=1.67p ad=1.67p ps=12.34u pd=12.34u  ; 4 LSB
+xd3 VSET G3 VDD VDD sg13_lv_pmos w=16u l=2u ng=16 as=3.19p ad=3.19p ps=23.38u pd=23.38u  ; 8 LSB
+xd4 VSET G4 VDD VDD sg13_lv_pmos w=32u l=2u ng=32 as=6.23p ad=6.23p ps=45.46u pd=45.46u  ; 16 LSB
+xd5 VSET G5 VDD VDD sg13_lv_pmos w=64u l=2u ng=64 as=12.31p ad=12.31p ps=89.62u pd=89.62u  ; 32 LSB
+
+* gate switches, PG when the bit is 1, VDD when 0
+xinvn0 CODE0_N CODE0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp0 CODE0_N CODE0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn0 PG CODE0 G0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp0 PG CODE0_N G0 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu0 G0 CODE0 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvn1 CODE1_N CODE1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp1 CODE1_N CODE1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn1 PG CODE1 G1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp1 PG CODE1_N G1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu1 G1 CODE1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvn2 CODE2_N CODE2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp2 CODE2_N CODE2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn2 PG CODE2 G2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp2 PG CODE2_N G2 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu2 G2 CODE2 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvn3 CODE3_N CODE3 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp3 CODE3_N CODE3 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn3 PG CODE3 G3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp3 PG CODE3_N G3 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu3 G3 CODE3 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvn4 CODE4_N CODE4 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp4 CODE4_N CODE4 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn4 PG CODE4 G4 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp4 PG CODE4_N G4 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu4 G4 CODE4 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvn5 CODE5_N CODE5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvp5 CODE5_N CODE5 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsn5 PG CODE5 G5 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsp5 PG CODE5_N G5 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpu5 G5 CODE5 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+xinvnhalf HALF_N HALF VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+xinvphalf HALF_N HALF VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+xsnhalf PG HALF GHALF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsphalf PG HALF_N GHALF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpuhalf GHALF HALF VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Rset, two unit resistors in series for 175 uA at D
+xrset1 VSET SETMID VSS rppd w=5u l=9.1u
+xrset2 SETMID VSS VSS rppd w=5u l=9.1u
+
+* wire loads
+xwpg PG VSS cparasitic c=100f
+xwset VSET VSS cparasitic c=50f
+* --- end of bias section ---
+.ends core

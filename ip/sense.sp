@@ -1,0 +1,34 @@
+* matched sense resistors
+.subckt sense SREF SREP VDD VSS
+
+* Rref, nine unit resistors in parallel
+xrf1 VDD SREF VSS rppd w=5u l=9.1u  ; unit of the emitter resistors, 486 ohm
+xrf2 VDD SREF VSS rppd w=5u l=9.1u
+xrf3 VDD SREF VSS rppd w=5u l=9.1u
+xrf4 VDD SREF VSS rppd w=5u l=9.1u
+xrf5 VDD SREF VSS rppd w=5u l=9.1u
+xrf6 VDD SREF VSS rppd w=5u l=9.1u
+xrf7 VDD SREF VSS rppd w=5u l=9.1u
+xrf8 VDD SREF VSS rppd w=5u l=9.1u
+xrf9 VDD SREF VSS rppd w=5u l=9.1u
+
+* Rrep, nine unit resistors in parallel
+xrp1 VDD SREP VSS rppd w=5u l=9.1u
+xrp2 VDD SREP VSS rppd w=5u l=9.1u
+xrp3 VDD SREP VSS rppd w=5u l=9.1u
+xrp4 VDD SREP VSS rppd w=5u l=9.1u
+xrp5 VDD SREP VSS rppd w=5u l=9.1u
+xrp6 VDD SREP VSS rppd w=5u l=9.1u
+xrp7 VDD SREP VSS rppd w=5u l=9.1u
+xrp8 VDD SREP VSS rppd w=5u l=9.1u
+xrp9 VDD SREP VSS rppd w=5u l=9.1u
+
+* node capacitors
+* They are returned to VDD, so a supply step leaves the sensed drops alone.
+xcf SREF VDD cap_cmim w=30u l=30u  ; 1.3 pF against kickback
+xcp SREP VDD cap_cmim w=30u l=30u
+
+* wire loads
+xw1 SREF VSS cparasitic c=30f
+xw2 SREP VSS cparasitic c=30f
+.ends sense
