@@ -1,5 +1,5 @@
 bias DAC regulation, VB loop gain and MSB settling
-.param tstep1=0.3u tstep2=1.3u tend=2.3u
+.param tstep1=0.3u tstep2=1.3u
 
 * supplies and bench reference
 vdd VDD 0 dc {vdd}
@@ -118,7 +118,7 @@ meas ac crossover_phase find loop_phase at=crossover > /dev/null
 let margin = 180 + crossover_phase
 echo "loop_pm_deg = $&margin"
 
-* MSB off at tstep1 and on again at tstep2
+* MSB off at 0.3 us and on again at 1.3 us, as tstep1 and tstep2 set
 alter @iinject[acmag] = 0
 tran 1n 2.3u 0 1n
 meas tran before1 avg v(vb) from=0.2u to=0.3u > /dev/null
@@ -131,7 +131,9 @@ let error1 = abs(v(vb) - after1) * window1
 let error2 = abs(v(vb) - after2) * window2
 meas tran settled1 when error1=quarter cross=last > /dev/null
 meas tran settled2 when error2=quarter cross=last > /dev/null
-let settle = max(settled1 - 0.3u, settled2 - 1.3u) * 1e9
+let settle1 = (settled1 - 0.3u) * 1e9
+let settle2 = (settled2 - 1.3u) * 1e9
+let settle = settle1 * (settle1 ge settle2) + settle2 * (settle2 gt settle1)
 echo "settle_ns = $&settle"
 .endc
 .end

@@ -30,6 +30,11 @@ vsn SN 0 sin(0 {-vtone/2} 61e9 {ttone})
 rsp SP INP 50
 rsn SN INN 50
 
+* Breakpoints every 0.5 ps over the tone hold the time step fine there only,
+* because a maximum step for the whole run would cost hours.
+vgrid GRID 0 pulse(0 1m {ttone} 0.5p 0.5p 0.5p 2p)
+rgrid GRID 0 1k
+
 * mixer load
 rload OUTP OUTN 100
 cload OUTP OUTN 30f

@@ -8,7 +8,7 @@ xnt PTAIL IBIAS VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd
 * preamplifier, resistively loaded
 xna PA SREP PTAIL VSS sg13_lv_nmos w=80u l=1.5u ng=10 as=16.4p ad=16.4p ps=92.1u pd=92.1u  ; 120 um2, 0.5 mV offset sigma
 xnbb PB SREF PTAIL VSS sg13_lv_nmos w=80u l=1.5u ng=10 as=16.4p ad=16.4p ps=92.1u pd=92.1u
-xrla VDD PA VSS rppd w=2u l=44u  ; about 6 kohm, gain near 6
+xrla VDD PA VSS rppd w=2u l=44u  ; about 6 kohm, gain near 4.5
 xrlb VDD PB VSS rppd w=2u l=44u
 
 * kickback filter
@@ -18,8 +18,8 @@ xckb PB VSS cap_cmim w=20u l=20u
 
 * StrongARM, evaluates while CLKC is high
 xmt STAIL CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-xm1 X1 PA STAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u  ; 2.8 mV sigma, 0.3 mV at the input
-xm2 X2 PB STAIL VSS sg13_lv_nmos w=8u l=0.5u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u
+xm1 X1 PA STAIL VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u  ; 1.4 mV sigma, 0.3 mV at the input
+xm2 X2 PB STAIL VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u
 xm3 OUTN OUTP X1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm4 OUTP OUTN X2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm5 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -122,6 +122,7 @@ xd4 VSET G4 VDD VDD sg13_lv_pmos w=32u l=2u ng=32 as=6.23p ad=6.23p ps=45.46u pd
 xd5 VSET G5 VDD VDD sg13_lv_pmos w=64u l=2u ng=64 as=12.31p ad=12.31p ps=89.62u pd=89.62u  ; 32 LSB
 
 * gate switches, PG when the bit is 1, VDD when 0
+* The switches carry gate charge only, so every one is a minimum-length 1 um device.
 xinvn0 CODE0_N CODE0 VSS VSS sg13_lv_nmos w=0.74u l=0.13u as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 xinvp0 CODE0_N CODE0 VDD VDD sg13_lv_pmos w=1.12u l=0.13u as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 xsn0 PG CODE0 G0 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
