@@ -31,8 +31,8 @@ xt2 C1P C1N PT2 B2P B2N ST2 0 xfmr_inter
 xrpt2 PT2 VCC1 0 rsil w=2u l=2.6u
 xrst2 ST2 VB 0 rsil w=2u l=13u
 xcst2 ST2 0 cap_cmim w=36u l=36u
-xrsh B2P B2N 0 rppd w=1u l=1.7u
-xcs2 B2P B2N cap_cmim w=3.6u l=3.6u
+xrsh B2P B2N 0 rppd w=1u l=1.82u
+xcs2 B2P B2N cap_cmim w=3.56u l=3.56u
 xlo OUTP OUTN TO 0 coil_out
 xrto TO VCC2 0 rsil w=10u l=3.5u
 

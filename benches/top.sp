@@ -93,8 +93,10 @@ end
 let window_time = time[first,last]
 let window_out = v(OUTP)[first,last] - v(OUTN)[first,last]
 let window_src = v(SP)[first,last] - v(SN)[first,last]
+* Time is written from the start of the window, because absolute times near 7.9 us
+* print too coarsely to keep the breakpoint steps apart.
 setplot new
-let time = tran1.window_time
+let time = tran1.window_time - tran1.window_time[0]
 settype time time
 setscale time
 let vout = tran1.window_out
