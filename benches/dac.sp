@@ -31,8 +31,8 @@ xt2 C1P C1N PT2 B2P B2N ST2 0 xfmr_inter
 xrpt2 PT2 VCC1 0 rsil w=2u l=2.6u
 xrst2 ST2 VB 0 rsil w=2u l=13u
 xcst2 ST2 0 cap_cmim w=36u l=36u
-xrsh B2P B2N 0 rppd w=1u l=1.82u
-xcs2 B2P B2N cap_cmim w=3.56u l=3.56u
+xrsh B2P B2N 0 rppd w=1u l=1.57u
+xcs2 B2P B2N cap_cmim w=3.58u l=3.58u
 xlo OUTP OUTN TO 0 coil_out
 xrto TO VCC2 0 rsil w=10u l=3.5u
 
@@ -71,8 +71,8 @@ rshort VSET SHORT 1e12
 
 * copy of Rset that reads the DAC current at the real load
 vcopy COPY 0 dc 0
-xrcopy1 COPY COPY_MID 0 rppd w=5u l=9.1u
-xrcopy2 COPY_MID 0 0 rppd w=5u l=9.1u
+xrcopy1 COPY COPY_MID 0 rppd w=5u l=6.28u
+xrcopy2 COPY_MID 0 0 rppd w=5u l=6.28u
 
 .control
 * full code into the opposite rail

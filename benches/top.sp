@@ -54,8 +54,8 @@ meas tran i2 avg i(vcc2) from=$&tfrom to=$&tread
 meas tran i3 avg i(vdd) from=$&tfrom to=$&tread
 let stage1_ma = -i1 * 1e3
 let stage2_ma = -i2 * 1e3
-let stage1_error_pct = 100 * (stage1_ma / 0.7 - 1)
-let stage2_error_pct = 100 * (stage2_ma / 7 - 1)
+let stage1_error_pct = 100 * (stage1_ma / 1.0 - 1)
+let stage2_error_pct = 100 * (stage2_ma / 10 - 1)
 let trim_error_pct = max(abs(stage1_error_pct), abs(stage2_error_pct))
 meas tran vsupply find v(VDD) at=$&tread
 let power_mw = -(i1 + i2 + i3) * vsupply * 1e3

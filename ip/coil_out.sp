@@ -1,5 +1,5 @@
 * Output coil
-.subckt coil_out P N TAP VSS l=27.1p kh=0.3 q=12 csub=5f
+.subckt coil_out P N TAP VSS l=29.85p kh=0.3 q=12 csub=5f
 .param rl='6.2832*61e9*l*(1+kh)/q'
 
 * halves

@@ -8,8 +8,8 @@ xq1p C1P B1P E1P VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 xq1n C1N B1N E1N VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 
 * stage 1 degeneration at the T1 emitter tap
-xre1_1 ET1 VSS VSS rppd w=5u l=9.1u  ; unit resistor, D at J per unit
-xre1_2 ET1 VSS VSS rppd w=5u l=9.1u  ; unit resistor, D at J per unit
+xre1_1 ET1 VSS VSS rppd w=5u l=6.28u  ; unit resistor, D at J per unit
+xre1_2 ET1 VSS VSS rppd w=5u l=6.28u  ; unit resistor, D at J per unit
 
 * stage 2 common-emitter pair
 xq2p1 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
@@ -34,26 +34,26 @@ xq2n9 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
 xq2n10 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
 
 * stage 2 degeneration where the emitters meet
-xre2_1 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_2 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_3 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_4 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_5 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_6 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_7 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_8 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_9 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_10 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_11 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_12 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_13 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_14 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_15 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_16 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_17 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_18 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_19 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xre2_20 TAP2 VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xre2_1 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_2 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_3 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_4 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_5 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_6 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_7 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_8 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_9 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_10 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_11 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_12 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_13 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_14 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_15 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_16 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_17 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_18 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_19 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_20 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
 
 * Q2 neutralisation
 * Each dummy has its base and emitter on the opposite base, so only its base-collector
@@ -80,26 +80,26 @@ xqdn9 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
 xqdn10 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
 
 * replica
-xqr1 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr2 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr3 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr4 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.6 % area error
-xrer_1 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_2 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_3 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_4 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_5 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_6 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_7 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
-xrer_8 EREP VSS VSS rppd w=5u l=9.1u  ; one unit resistor per unit
+xqr1 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr2 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr3 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr4 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
+xrer_1 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_2 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_3 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_4 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_5 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_6 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_7 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_8 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
 
 * Qm follower
 xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator
-xrem VQM VSS VSS rppd w=5u l=9.1u  ; unit resistor
+xrem VQM VSS VSS rppd w=5u l=6.28u  ; unit resistor
 
 * estimated wire loads
 xwc1p C1P VSS cparasitic c=3f
@@ -111,10 +111,10 @@ xwc2n C2N VSS cparasitic c=6f
 
 * --- bias section ---
 * 6-bit DAC into Rset
-* Every cell is a set of 1u/2u PMOS fingers at 0.39 uA, a copy of the PG diode finger.
-xdfix VSET PG VDD VDD sg13_lv_pmos w=352u l=2u ng=352 as=67.03p ad=67.03p ps=487.1u pd=487.1u  ; fixed part, 0.844 of nominal
+* Every cell is a set of 1u/2u PMOS fingers at 0.46 uA, a copy of the PG diode finger.
+xdfix VSET PG VDD VDD sg13_lv_pmos w=440u l=2u ng=440 as=83.75p ad=83.75p ps=608.5u pd=608.5u  ; fixed part, 0.871 of nominal
 xdhalf VSET GHALF VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half LSB
-xd0 VSET G0 VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u  ; 1 LSB, 0.48 % of nominal
+xd0 VSET G0 VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u  ; 1 LSB, 0.40 % of nominal
 xd1 VSET G1 VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u  ; 2 LSB
 xd2 VSET G2 VDD VDD sg13_lv_pmos w=8u l=2u ng=8 as=1.67p ad=1.67p ps=12.34u pd=12.34u  ; 4 LSB
 xd3 VSET G3 VDD VDD sg13_lv_pmos w=16u l=2u ng=16 as=3.19p ad=3.19p ps=23.38u pd=23.38u  ; 8 LSB
@@ -165,9 +165,9 @@ xsnhalf PG HALF GHALF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xsphalf PG HALF_N GHALF VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpuhalf GHALF HALF VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Rset, two unit resistors in series for 175 uA at D
-xrset1 VSET SETMID VSS rppd w=5u l=9.1u
-xrset2 SETMID VSS VSS rppd w=5u l=9.1u
+* Rset, two unit resistors in series for 250 uA at D
+xrset1 VSET SETMID VSS rppd w=5u l=6.28u
+xrset2 SETMID VSS VSS rppd w=5u l=6.28u
 
 * wire loads
 xwpg PG VSS cparasitic c=100f

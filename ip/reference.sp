@@ -5,9 +5,9 @@
 xmc0 IREF VCAS TAIL0 VSS sg13_lv_nmos w=27u l=0.5u ng=2 as=7.155p ad=7.155p ps=41.56u pd=41.56u  ; 0.1 V overdrive keeps TAIL0 near 0.3 V
 xm0 TAIL0 IREF VSS VSS sg13_lv_nmos w=13.4u l=6.7u ng=2 as=3.551p ad=3.551p ps=21.16u pd=21.16u  ; 90 um2 sets the 0.3 % copy sigma
 
-* sensed reference copy, 56 x IREF
-xmc1 SREF VCAS TAIL1 VSS sg13_lv_nmos w=1512u l=0.5u ng=112 as=289.3p ad=289.3p ps=1568u pd=1568u  ; 56 x the input cascode
-xm1 TAIL1 IREF VSS VSS sg13_lv_nmos w=750.4u l=6.7u ng=112 as=143.6p ad=143.6p ps=800u pd=800u  ; 56 x the input diode
+* sensed reference copy, 80 x IREF
+xmc1 SREF VCAS TAIL1 VSS sg13_lv_nmos w=2160u l=0.5u ng=160 as=412.4p ad=412.4p ps=2235u pd=2235u  ; 80 x the input cascode
+xm1 TAIL1 IREF VSS VSS sg13_lv_nmos w=1072u l=6.7u ng=160 as=204.7p ad=204.7p ps=1140u pd=1140u  ; 80 x the input diode
 
 * cascode gate
 xp1 VCAS PB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 10 uA
@@ -15,7 +15,7 @@ xmcas VCAS VCAS VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * DAC gate line, one finger per DAC half-LSB cell current
 xm2 PG IREF VSS VSS sg13_lv_nmos w=13.4u l=6.7u ng=2 as=3.551p ad=3.551p ps=21.16u pd=21.16u  ; 50 uA
-xpg PG PG VDD VDD sg13_lv_pmos w=128u l=2u ng=128 as=24.47p ad=24.47p ps=177.9u pd=177.9u  ; 128 DAC fingers, 0.39 uA each
+xpg PG PG VDD VDD sg13_lv_pmos w=108u l=2u ng=108 as=20.67p ad=20.67p ps=150.3u pd=150.3u  ; 108 DAC fingers, 0.46 uA each
 
 * local PMOS bias
 xm3 PB IREF VSS VSS sg13_lv_nmos w=13.4u l=6.7u ng=2 as=3.551p ad=3.551p ps=21.16u pd=21.16u  ; 50 uA

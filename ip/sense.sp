@@ -2,26 +2,26 @@
 .subckt sense SREF SREP VDD VSS
 
 * Rref, nine unit resistors in parallel
-xrf1 VDD SREF VSS rppd w=5u l=9.1u  ; unit of the emitter resistors, 486 ohm
-xrf2 VDD SREF VSS rppd w=5u l=9.1u
-xrf3 VDD SREF VSS rppd w=5u l=9.1u
-xrf4 VDD SREF VSS rppd w=5u l=9.1u
-xrf5 VDD SREF VSS rppd w=5u l=9.1u
-xrf6 VDD SREF VSS rppd w=5u l=9.1u
-xrf7 VDD SREF VSS rppd w=5u l=9.1u
-xrf8 VDD SREF VSS rppd w=5u l=9.1u
-xrf9 VDD SREF VSS rppd w=5u l=9.1u
+xrf1 VDD SREF VSS rppd w=5u l=6.28u  ; unit of the emitter resistors, 340 ohm
+xrf2 VDD SREF VSS rppd w=5u l=6.28u
+xrf3 VDD SREF VSS rppd w=5u l=6.28u
+xrf4 VDD SREF VSS rppd w=5u l=6.28u
+xrf5 VDD SREF VSS rppd w=5u l=6.28u
+xrf6 VDD SREF VSS rppd w=5u l=6.28u
+xrf7 VDD SREF VSS rppd w=5u l=6.28u
+xrf8 VDD SREF VSS rppd w=5u l=6.28u
+xrf9 VDD SREF VSS rppd w=5u l=6.28u
 
 * Rrep, nine unit resistors in parallel
-xrp1 VDD SREP VSS rppd w=5u l=9.1u
-xrp2 VDD SREP VSS rppd w=5u l=9.1u
-xrp3 VDD SREP VSS rppd w=5u l=9.1u
-xrp4 VDD SREP VSS rppd w=5u l=9.1u
-xrp5 VDD SREP VSS rppd w=5u l=9.1u
-xrp6 VDD SREP VSS rppd w=5u l=9.1u
-xrp7 VDD SREP VSS rppd w=5u l=9.1u
-xrp8 VDD SREP VSS rppd w=5u l=9.1u
-xrp9 VDD SREP VSS rppd w=5u l=9.1u
+xrp1 VDD SREP VSS rppd w=5u l=6.28u
+xrp2 VDD SREP VSS rppd w=5u l=6.28u
+xrp3 VDD SREP VSS rppd w=5u l=6.28u
+xrp4 VDD SREP VSS rppd w=5u l=6.28u
+xrp5 VDD SREP VSS rppd w=5u l=6.28u
+xrp6 VDD SREP VSS rppd w=5u l=6.28u
+xrp7 VDD SREP VSS rppd w=5u l=6.28u
+xrp8 VDD SREP VSS rppd w=5u l=6.28u
+xrp9 VDD SREP VSS rppd w=5u l=6.28u
 
 * node capacitors
 * They are returned to VDD, so a supply step leaves the sensed drops alone.

@@ -1,5 +1,5 @@
 * T1 gm-boost transformer
-.subckt xfmr_boost EP EN ETAP BP BN BTAP VSS le=112p lb=285.5p kh=0.3 km=0.692 kx=0.2077 q=12 csub=6f
+.subckt xfmr_boost EP EN ETAP BP BN BTAP VSS le=121.7p lb=204.3p kh=0.3 km=0.7526 kx=0.2258 q=12 csub=6f
 .param rle='6.2832*61e9*le*(1+kh)/q' rlb='6.2832*61e9*lb*(1+kh)/q'
 
 * emitter winding halves

@@ -1,5 +1,5 @@
 * T2 interstage transformer
-.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=135.9p ls=35.6p kh=0.3 km=0.71 kx=0.213 q=12 csub=6f
+.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=146.1p ls=33.7p kh=0.3 km=0.6961 kx=0.2088 q=12 csub=6f
 .param rlp='6.2832*61e9*lp*(1+kh)/q' rls='6.2832*61e9*ls*(1+kh)/q'
 
 * primary halves

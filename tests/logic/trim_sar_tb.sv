@@ -5,8 +5,8 @@ module trim_sar_tb;
 
   localparam real PERIOD = 100.0;
   localparam real REFERENCE_UA = 50.0;
-  localparam real FIXED_SHARE = 0.85;
-  localparam real LSB_SHARE = 0.005;
+  localparam real FIXED_SHARE = 0.871;
+  localparam real LSB_SHARE = 0.00396;
   localparam int  SWEEP_POINTS = 400;
   localparam int  READ_CYCLES = 64;
 

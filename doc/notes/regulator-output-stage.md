@@ -8,4 +8,4 @@ After the pull-up became a 150 uA PMOS current source and the first stage used l
 
 ## Fix
 
-The pull-up is a mirror of the regulator bias, and it stays able to source every base current when VB is 60 to 90 mV below VDD at ss_cold. The input pair is 40/4 um and the mirror 8/4 um, so the offset is now between 0.2 and 2.2 mV. The Miller capacitor is 1.6 pF with a 5 kohm nulling resistor, which puts the zero near 20 MHz. The `dac` testbench now gives a phase margin between 62 and 83 degrees and a settling time between 76 and 270 ns over the four corners.
+The pull-up is a mirror of the regulator bias, and it stays able to source every base current when VB is close to VDD at ss_cold. The input pair is 40/4 um and the mirror 8/4 um, so the offset is now between 0.2 and 2.2 mV. The Miller capacitor was 1.6 pF with a 5 kohm nulling resistor, which put the zero near 20 MHz. At J = 0.35 mA the `dac` testbench gave a phase margin between 62 and 83 degrees and a settling time between 76 and 270 ns over the four corners. The sizes and figures at J = 0.5 mA are in the note on the regulator at that density.
