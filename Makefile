@@ -29,7 +29,7 @@ check-env:
 
 # Whole circuit at the typical corner
 main: setup all
-	signoff sim $(CONFIG) top --corner tt
+	signoff sim $(CONFIG) top --corner tt --samples 0
 
 # Unit tests, then sign-off of every configuration
 test: setup all pytest signoff

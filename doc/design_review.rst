@@ -72,3 +72,8 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The range is stated as at least 0.88 to 1.12 with an LSB of at most 0.5 %.
      - ``top`` prints ``trim_code``; a code of 0 or 63 is a miss.
+   * - R13
+     - At J = 0.35 mA the macro gave 9.4 dB of S21 at ss_hot against 12 dB, after four tuning attempts (design note "S21 at ss_hot"). The loss comes from fT (155 GHz per unit at hbt wcs and 85 C) and from gm at a fixed current when hot.
+     - serious
+     - J rises to 0.5 mA with D kept at 170 mV (340 ohm unit resistor), which the R9 fix allowed. The same cases were worked through again on the schematic: VB stays 51.4 mV below VDD at ss_cold and full code (50 mV needed), the area factor becomes 0.19 so stage 1 carries about 1.35 % sigma, the DAC span is 0.872 to 1.122 with a 0.40 % LSB, and power at tt is 24.4 mW.
+     - Rows ``s21``, ``function`` and ``stage_current_mismatch`` at every corner, ``dac_regulation`` and ``bias_loop_stability``.

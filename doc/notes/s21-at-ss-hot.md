@@ -15,8 +15,15 @@ Each attempt tuned the three lumped blocks, the interstage shunt resistor and th
 | 3 | the same with fifteen Q2 units a side (10.5 mA) | 15.0 / 9.7 / 19.4 dB | 1.5 dB | no better, dropped |
 | 4 | four corners with ripple held under 1.3 dB, ten units a side | 14.5 / 9.3 / 18.8 dB | 1.4 dB | ripple and noise met, ss_hot misses |
 
-The committed values are those of attempt 4, which meets every RF row but `s21` at ss_hot. On the whole macro (`signoff run`, schematic) the figures are 14.56, 9.43, 12.47 and 18.62 dB at tt, ss_hot, ss_cold and ff_cold.
+Attempt 4 met every RF row but `s21` at ss_hot. On the whole macro (`signoff run`, schematic) its figures were 14.56, 9.43, 12.47 and 18.62 dB at tt, ss_hot, ss_cold and ff_cold.
 
-## What is left to try
+## Fix
 
-A higher unit density (J of 0.5 mA, which the design review allowed for gain) raises fT at ss_hot by about 25 %, but it changes D, the replica and the reference copy, so it needs the bias blocks resized and the trim budget reworked. A gain that tracks temperature would need a bias that is not a fixed copy of IREF, which the stage-current rows forbid.
+Every unit now runs at J = 0.5 mA, the higher density that the design review allowed for gain, with D kept at 170 mV by a 340 ohm unit resistor. The bias blocks were resized for it (see the design notes on the regulator at half a milliamp and on VB headroom at full code), and the lumped blocks were tuned again over the four corners, first with the ripple held under 1.2 dB and then under 1.38 dB.
+
+| Attempt | What was changed | S21 tt / ss_hot / ff_cold | Worst ripple | Result |
+|---|---|---|---|---|
+| 5 | J = 0.5 mA, ripple held under 1.2 dB | 16.6 / 11.6 / 20.8 dB | 1.2 dB | ss_hot misses by 0.4 dB |
+| 6 | J = 0.5 mA, ripple held under 1.38 dB | 17.6 / 12.5 / 21.7 dB | 1.37 dB | every RF row met |
+
+On the whole macro the committed values give 17.66, 12.69, 15.56 and 21.51 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/ditvlna.toml sparam` at each corner, schematic). The price is power, 24.4 mW at tt against 17 mW before, well inside the specification's 40 mW.
