@@ -8,8 +8,8 @@ xq1p C1P B1P E1P VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 xq1n C1N B1N E1N VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 
 * stage 1 degeneration at the T1 emitter tap
-xre1_1 ET1 VSS VSS rppd w=5u l=6.28u  ; unit resistor, D at J per unit
-xre1_2 ET1 VSS VSS rppd w=5u l=6.28u  ; unit resistor, D at J per unit
+xre1_1 ET1 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, D = 170 mV at J
+xre1_2 ET1 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, D = 170 mV at J
 
 * stage 2 common-emitter pair
 xq2p1 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
@@ -34,26 +34,26 @@ xq2n9 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
 xq2n10 C2N B2N TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
 
 * stage 2 degeneration where the emitters meet
-xre2_1 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_2 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_3 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_4 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_5 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_6 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_7 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_8 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_9 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_10 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_11 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_12 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_13 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_14 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_15 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_16 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_17 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_18 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_19 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xre2_20 TAP2 VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xre2_1 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_2 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_3 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_4 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_5 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_6 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_7 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_8 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_9 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_10 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_11 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_12 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_13 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_14 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_15 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_16 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_17 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_18 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_19 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xre2_20 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
 
 * Q2 neutralisation
 * Each dummy has its base and emitter on the opposite base, so only its base-collector
@@ -88,18 +88,18 @@ xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
-xrer_1 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_2 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_3 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_4 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_5 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_6 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_7 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
-xrer_8 EREP VSS VSS rppd w=5u l=6.28u  ; one unit resistor per unit
+xrer_1 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_2 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_3 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_4 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_5 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_6 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_7 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_8 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
 
 * Qm follower
 xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator
-xrem VQM VSS VSS rppd w=5u l=6.28u  ; unit resistor
+xrem VQM VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, D = 170 mV at J
 
 * estimated wire loads
 xwc1p C1P VSS cparasitic c=3f
