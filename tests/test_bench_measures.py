@@ -1,9 +1,9 @@
 # Measurements inside the device and top testbenches
 import math
 import os
-import sys
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -21,7 +21,7 @@ def run_deck(text, folder, name):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*(Error|error:)", log, re.M):
         raise AssertionError(f"ngspice failed on {deck.name}:\n{log[-2000:]}")
-    return {name: float(value) for name, value in FIGURE_LINE.findall(log) if re.fullmatch(r"[-+.\deE]+", value)}
+    return {key: float(value) for key, value in FIGURE_LINE.findall(log) if re.fullmatch(r"[-+.\deE]+", value)}
 
 
 def device_deck(gm, cpi, cmu):
@@ -47,7 +47,7 @@ def test_device_ft_and_msg(tmp_path, gm, cpi, cmu):
     print(f"  bench measures: ft {figures['ft_ghz']:.1f} against {ft:.1f} GHz, msg {figures['msg_db']:.2f} against {msg:.2f} dB")
     assert figures["ft_ghz"] == pytest.approx(ft, rel=0.03)
     assert figures["msg_db"] == pytest.approx(msg, abs=0.1)
-    # Mason's U of a unilateral-free hybrid-pi lies above its MSG
+    # Mason's U of this hybrid-pi lies above its MSG
     assert figures["u_db"] > figures["msg_db"]
 
 
@@ -62,7 +62,7 @@ riref IREF VSS 1k
 xanalog CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD VSS codes
 rdone DONE VDD 1k
 rdone2 DONE VSS 1meg
-* tone gain of exactly {gain} into the load, through a 100 ohm differential input
+* output exactly {gain} times the input pins, behind a 100 ohm differential input
 rin INP INN 100
 eout OUTP OUTM INP INN {gain}
 vmid OUTM OUTN dc 0
