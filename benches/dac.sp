@@ -1,4 +1,5 @@
 bias DAC regulation, VB loop gain and MSB settling
+.include $ROOT/ip/ditvlna_rf.sp
 .param tstep1=0.3u tstep2=1.3u
 
 * supplies and bench reference
@@ -17,24 +18,9 @@ xregulator VQM VSET REGULATOR_OUT REGULATOR_BIAS VDD 0 vb_regulator
 vinject VB REGULATOR_OUT dc 0 ac 0
 iinject 0 VB dc 0 ac 0
 
-* core and its RF loads as in the analog top
-xcore E1P E1N ET1 B1P B1N C1P C1N B2P B2N OUTP OUTN VB VQM VSET SREP PG
-+ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD 0 core
-xcinp INP E1P cap_cmim w=26u l=26u
-xcinn INN E1N cap_cmim w=26u l=26u
-xwe1p E1P 0 cparasitic c=15f
-xwe1n E1N 0 cparasitic c=15f
-xt1 E1P E1N ET1 B1P B1N BT1 0 xfmr_boost
-xrbt1 BT1 VB 0 rppd w=2u l=1.4u
-xcbt1 BT1 0 cap_cmim w=36u l=36u
-xt2 C1P C1N PT2 B2P B2N ST2 0 xfmr_inter
-xrpt2 PT2 VCC1 0 rsil w=2u l=2.6u
-xrst2 ST2 VB 0 rsil w=2u l=13u
-xcst2 ST2 0 cap_cmim w=36u l=36u
-xrsh B2P B2N 0 rppd w=1u l=1.57u
-xcs2 B2P B2N cap_cmim w=3.58u l=3.58u
-xlo OUTP OUTN TO 0 coil_out
-xrto TO VCC2 0 rsil w=10u l=3.5u
+* RF section on the broken VB node
+xrf INP INN OUTP OUTN VCC1 VCC2 VB VQM VSET SREP PG
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD 0 ditvlna_rf
 
 * RF source and mixer load, quiet
 rsp INP 0 50

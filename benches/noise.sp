@@ -1,5 +1,6 @@
 ditvlna noise bench
 .include $ROOT/ip/ditvlna_analog.sp
+.include $ROOT/ip/ditvlna_rf.sp
 
 .param bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 half=0
 

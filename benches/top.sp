@@ -1,6 +1,7 @@
 ditvlna whole circuit: power-up, self-trim and a 61 GHz tone
 .include $ROOT/ip/ditvlna.sp
 .include $ROOT/ip/ditvlna_analog.sp
+.include $ROOT/ip/ditvlna_rf.sp
 
 * bench timing, repeated as numbers in the control block
 .param trise=1u trel=1.5u tclk=100n

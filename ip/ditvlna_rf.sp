@@ -1,0 +1,31 @@
+* ditvlna RF section
+.subckt ditvlna_rf INP INN OUTP OUTN VCC1 VCC2 VB VQM VSET SREP PG
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD VSS
+
+* RF units, replica, Qm and DAC
+xcore E1P E1N ET1 B1P B1N C1P C1N B2P B2N OUTP OUTN VB VQM VSET SREP PG
++ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF VDD VSS core
+
+* input DC blocks
+xcinp INP E1P cap_cmim w=26u l=26u  ; 1 pF, 2.6 ohm at 61 GHz
+xcinn INN E1N cap_cmim w=26u l=26u  ; 1 pF, 2.6 ohm at 61 GHz
+xwe1p E1P VSS cparasitic c=15f  ; bottom plate and feed
+xwe1n E1N VSS cparasitic c=15f  ; bottom plate and feed
+
+* T1 gm boost
+xt1 E1P E1N ET1 B1P B1N BT1 VSS xfmr_boost
+xrbt1 BT1 VB VSS rppd w=2u l=1.4u  ; 216 ohm, damps common mode, 0.3 mV of base current drop
+xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
+
+* T2 interstage
+xt2 C1P C1N PT2 B2P B2N ST2 VSS xfmr_inter
+xrpt2 PT2 VCC1 VSS rsil w=2u l=2.6u  ; 13 ohm, damps common mode at 9 mV drop
+xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.5 mV of base current drop
+xcst2 ST2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
+xrsh B2P B2N VSS rppd w=1u l=1.57u  ; 474 ohm, holds the interstage loaded Q near 3
+xcs2 B2P B2N cap_cmim w=3.58u l=3.58u  ; 19 fF fixed share of the interstage tank
+
+* output coil
+xlo OUTP OUTN TO VSS coil_out
+xrto TO VCC2 VSS rsil w=10u l=3.5u  ; 3.4 ohm, 34 mV at 10 mA
+.ends ditvlna_rf
