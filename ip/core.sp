@@ -111,15 +111,19 @@ xwc2n C2N VSS cparasitic c=6f
 
 * --- bias section ---
 * 6-bit DAC into Rset
-* Every cell is a set of 1u/2u PMOS fingers at 0.46 uA, a copy of the PG diode finger.
-xdfix VSET PG VDD VDD sg13_lv_pmos w=440u l=2u ng=440 as=83.75p ad=83.75p ps=608.5u pd=608.5u  ; fixed part, 0.871 of nominal
-xdhalf VSET GHALF VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; half LSB
-xd0 VSET G0 VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u  ; 1 LSB, 0.40 % of nominal
-xd1 VSET G1 VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=0.91p ad=0.91p ps=6.82u pd=6.82u  ; 2 LSB
-xd2 VSET G2 VDD VDD sg13_lv_pmos w=8u l=2u ng=8 as=1.67p ad=1.67p ps=12.34u pd=12.34u  ; 4 LSB
-xd3 VSET G3 VDD VDD sg13_lv_pmos w=16u l=2u ng=16 as=3.19p ad=3.19p ps=23.38u pd=23.38u  ; 8 LSB
-xd4 VSET G4 VDD VDD sg13_lv_pmos w=32u l=2u ng=32 as=6.23p ad=6.23p ps=45.46u pd=45.46u  ; 16 LSB
-xd5 VSET G5 VDD VDD sg13_lv_pmos w=64u l=2u ng=64 as=12.31p ad=12.31p ps=89.62u pd=89.62u  ; 32 LSB
+* The binary cells are 2.1u/2u fingers of about 0.96 uA, one finger an LSB, and the fixed part is
+* 12 um fingers, so the core stays near 140 MOS fingers once every finger is extracted on its own.
+* A wide finger carries less current per um than the 1 um fingers of the PG diode, and more so at
+* ss than at tt, so the fixed part is sized for the full-code VSET at ss_cold, not for 170 mV at tt.
+* Fingers wider than about 14 um leave the smooth part of the model's width scaling.
+xdfix VSET PG VDD VDD sg13_lv_pmos w=504u l=2u ng=42 as=97.56p ad=97.56p ps=532.3u pd=532.3u  ; fixed part, 0.871 of nominal
+xdhalf VSET GHALF VDD VDD sg13_lv_pmos w=0.98u l=2u as=0.3332p ad=0.3332p ps=2.64u pd=2.64u  ; half LSB, narrow finger carries more per um
+xd0 VSET G0 VDD VDD sg13_lv_pmos w=2.1u l=2u as=0.714p ad=0.714p ps=4.88u pd=4.88u  ; 1 LSB, 0.40 % of nominal
+xd1 VSET G1 VDD VDD sg13_lv_pmos w=4.2u l=2u ng=2 as=1.113p ad=1.113p ps=7.36u pd=7.36u  ; 2 LSB
+xd2 VSET G2 VDD VDD sg13_lv_pmos w=8.4u l=2u ng=4 as=1.911p ad=1.911p ps=12.32u pd=12.32u  ; 4 LSB
+xd3 VSET G3 VDD VDD sg13_lv_pmos w=16.8u l=2u ng=8 as=3.507p ad=3.507p ps=22.24u pd=22.24u  ; 8 LSB
+xd4 VSET G4 VDD VDD sg13_lv_pmos w=33.6u l=2u ng=16 as=6.699p ad=6.699p ps=42.08u pd=42.08u  ; 16 LSB
+xd5 VSET G5 VDD VDD sg13_lv_pmos w=67.2u l=2u ng=32 as=13.08p ad=13.08p ps=81.76u pd=81.76u  ; 32 LSB
 
 * gate switches, PG when the bit is 1, VDD when 0
 * The switches carry gate charge only, so every one is a minimum-length 1 um device.
