@@ -67,9 +67,15 @@ op
 let rail = i(vshort)
 set rail_value = $&rail
 
-* full code into Rset, current read on the copy at the same voltage
+* full code into Rset, Qm's emitter and VB against their targets
 alter rshort = 1e12
 op
+let vb_error_mv = 1000 * (v(vqm) - v(vset))
+let vb_headroom_mv = 1000 * (v(vdd) - v(vb))
+echo "vb_error_mv = $&vb_error_mv"
+echo "vb_headroom_mv = $&vb_headroom_mv"
+
+* DAC current at the real load, read on the copy at the same voltage
 let vload = v(vset)
 set vload_value = $&vload
 alter vcopy dc = $vload_value
@@ -77,16 +83,11 @@ op
 let load = -i(vcopy)
 let droop = 100 * ($rail_value - load) / $rail_value
 echo "droop_pct = $&droop"
-
-* mid-scale code with the half-LSB cell on
 alter vcopy dc = 0
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
 
-* loop gain at VB, voltage injection then current injection
+* loop gain at VB at full code, voltage injection then current injection
+* Each crossover starts at -1, because a failed meas keeps the old value and the
+* margin would then describe the other code.
 alter @vinject[acmag] = 1
 ac dec 20 1k 1g
 let tv = -v(regulator_out) / v(vb)
@@ -99,10 +100,52 @@ let ti = i(vinject) / (1 - i(vinject))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_phase = cph(loop) * 180 / pi
-meas ac crossover when loop_db=0 fall=1 > /dev/null
-meas ac crossover_phase find loop_phase at=crossover > /dev/null
-let margin = 180 + crossover_phase
-echo "loop_pm_deg = $&margin"
+let crossover_full = -1
+meas ac crossover_full when loop_db=0 fall=1 > /dev/null
+if crossover_full lt 0
+  echo "error: the loop gain at full code does not cross 0 dB"
+  quit 1
+end
+meas ac phase_full find loop_phase at=crossover_full > /dev/null
+let loop_pm_full_deg = 180 + phase_full
+echo "loop_pm_full_deg = $&loop_pm_full_deg"
+set margin_full = $&loop_pm_full_deg
+alter @iinject[acmag] = 0
+
+* mid-scale code with the half-LSB cell on
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
+
+* the same loop gain at mid-scale
+alter @vinject[acmag] = 1
+ac dec 20 1k 1g
+let tv = -v(regulator_out) / v(vb)
+set voltage_plot = $curplot
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 1k 1g
+let tv = {$voltage_plot}.tv
+let ti = i(vinject) / (1 - i(vinject))
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_phase = cph(loop) * 180 / pi
+let crossover_mid = -1
+meas ac crossover_mid when loop_db=0 fall=1 > /dev/null
+if crossover_mid lt 0
+  echo "error: the loop gain at mid-scale does not cross 0 dB"
+  quit 1
+end
+meas ac phase_mid find loop_phase at=crossover_mid > /dev/null
+let loop_pm_mid_deg = 180 + phase_mid
+echo "loop_pm_mid_deg = $&loop_pm_mid_deg"
+
+* the worse of the two codes
+let margin_full = $margin_full
+let loop_pm_deg = min(margin_full, loop_pm_mid_deg)
+echo "loop_pm_deg = $&loop_pm_deg"
 
 * MSB off at 0.3 us and on again at 1.3 us, as tstep1 and tstep2 set
 alter @iinject[acmag] = 0

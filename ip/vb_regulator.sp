@@ -13,14 +13,16 @@ xn1 MIRROR MIRROR VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.12p ad=2.12p ps=13.06
 xn2 OUT1 MIRROR VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 
 * output stage
-* The pull-up still sources every base current in triode, with VB 51 to 78 mV below VDD at ss_cold.
+* The pull-up still sources every base current in triode, with VB about 51 mV below VDD at ss_cold
+* and full code. At 325 uA it keeps Qm's emitter within 2 mV of VSET there with up to 55 uA
+* of extra load on VB.
 * The output device is short to keep its gate capacitance off OUT1, where it made a third pole with the nulling resistor.
-xn3 VB OUT1 VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; 10 x the mirror W/L, 125 uA
-xpu VB IBIAS VDD VDD sg13_lv_pmos w=104u l=1u ng=52 as=20.06p ad=20.06p ps=126.1u pd=126.1u  ; 162.5 uA, base currents come out of it
+xn3 VB OUT1 VSS VSS sg13_lv_nmos w=44u l=1u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u  ; 22 x the mirror W/L, about 300 uA
+xpu VB IBIAS VDD VDD sg13_lv_pmos w=208u l=1u ng=104 as=39.82p ad=39.82p ps=249.8u pd=249.8u  ; 325 uA, base currents come out of it
 
 * Miller compensation
 xrz VB ZERO VSS rppd w=1u l=18u  ; about 5 kohm, zero near 30 MHz
-xcc ZERO OUT1 cap_cmim w=30u l=30u  ; 1.3 pF, 70 degrees at ff_cold
+xcc ZERO OUT1 cap_cmim w=30u l=30u  ; 1.3 pF, 76 degrees at ff_cold
 
 * wire loads
 xw1 VB VSS cparasitic c=50f
