@@ -27,7 +27,17 @@ The first attempt put the fixed part in 22 fingers of 20 um. Above about 14 um t
 
 The second attempt kept 2 um binary fingers with a fixed part of 10 um fingers. One 2 um finger carries about 6 % less than two 1 um fingers, so the LSB shrank. Extrapolated from runs with 44 and 47 fixed fingers, a fixed part large enough for 170 mV at mid-scale at tt would have left the top of the range near 1.114, below the 1.12 that the architecture asks for (Budgets, DAC). The binary fingers are 2.1 um wide for that reason.
 
-Because the wide fingers gain more current than the diode at ss, mid-scale VSET at ss_cold is now 1.116 times the value at tt, against 1.087 with 1 um fingers. Sizing the fixed part for 170 mV at tt would have put VSET at full code at ss_cold near 212 mV instead of 207.5 mV, and VB less than 50 mV below VDD. The fixed part is therefore sized so that VSET at full code at ss_cold stays where it was, and mid-scale at tt is 2.6 % below D. The trim takes up the difference, and the final code at tt moved from 33 to 40.
+Because the wide fingers gain more current than the diode at ss, mid-scale VSET at ss_cold is now 1.116 times the value at tt, against 1.087 with 1 um fingers. Sizing the fixed part for 170 mV at tt would have put VSET at full code at ss_cold near 212 mV instead of 207.5 mV, and VB less than 50 mV below VDD. The fixed part is therefore sized so that VSET at full code at ss_cold stays where it was, and mid-scale at tt is 2.6 % below D. The trim takes up the difference. The final codes moved as follows (`signoff sim signoff/ditvlna.toml top --corner CORNER --samples 0`, schematic, and `--samples 10` at tt):
+
+| Corner | Code, 1 um fingers | Code, wide fingers | Stage current error, wide fingers |
+|---|---|---|---|
+| tt | 33 | 40 | 0.53 % |
+| ss_hot | 41 | 39 | 0.54 % |
+| ss_cold | 36 | 36 | 0.58 % |
+| ff_cold | 27 | 47 | 0.79 % |
+| tt, ten mismatch samples | 27 to 41 | 35 to 48 | 0.47 to 3.95 % |
+
+The lowest code is 35 and the highest 48, so the search stays at least 15 codes from either end.
 
 ## Range
 
