@@ -2,7 +2,7 @@
 
 The extraction writes every finger of a multi-finger MOS as its own device, and the simulation time of `top` grows with the device count. The DAC of the first cut held 567 fingers of 1u/2u, and with them split one `top` run at tt did not finish in 10 minutes. The drawn core must therefore hold at most about 150 MOS fingers.
 
-The DAC is now drawn as follows. Every cell still mirrors the PG diode of the reference block (108 fingers of 1u/2u) at L = 2 um.
+The DAC is now sized as follows, in the schematic that the layout will follow. Every cell still mirrors the PG diode of the reference block (108 fingers of 1u/2u) at L = 2 um.
 
 | Cell | Fingers | Finger width | Share of nominal |
 |---|---|---|---|
