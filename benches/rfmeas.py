@@ -186,6 +186,11 @@ def worst_db(freq, values, path, band=BAND):
     return float(db(values[band_mask(freq, band, path)]).max())
 
 
+def lowest_db(freq, values, path, band=BAND):
+    """Lowest |values| in dB over band, ends included."""
+    return float(db(values[band_mask(freq, band, path)]).min())
+
+
 def lowest(freq, values, path, band=STABILITY_SPAN):
     """Lowest value over band and the frequency where it occurs."""
     mask = band_mask(freq, band, path)

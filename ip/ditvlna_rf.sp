@@ -19,13 +19,13 @@ xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 
 * T2 interstage
 xt2 C1P C1N PT2 B2P B2N ST2 VSS xfmr_inter
-xrpt2 PT2 VCC1 VSS rsil w=2u l=2.6u  ; 13 ohm, damps common mode at 9 mV drop
-xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.5 mV of base current drop
+xrpt2 PT2 VCC1 VSS rsil w=10u l=17.3u  ; 13 ohm, damps common mode at 13 mV drop, 29 contacts carry 8.7 mA
+xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.7 mV of base current drop
 xcst2 ST2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
-xrsh B2P B2N VSS rppd w=1u l=1.57u  ; 474 ohm, holds the interstage loaded Q near 3
-xcs2 B2P B2N cap_cmim w=3.58u l=3.58u  ; 19 fF fixed share of the interstage tank
+xrsh B2P B2N VSS rppd w=1u l=3.14u  ; 877 ohm, with T2's loose coupling keeps the gain flat at every corner
+xcs2 B2P B2N cap_cmim w=2.05u l=2.05u  ; 6.6 fF fixed share of the interstage tank
 
 * output coil
 xlo OUTP OUTN TO VSS coil_out
-xrto TO VCC2 VSS rsil w=10u l=3.5u  ; 3.4 ohm, 34 mV at 10 mA
+xrto TO VCC2 VSS rsil w=20u l=8.4u  ; 3.4 ohm, 34 mV at 10 mA, 58 contacts carry 17 mA
 .ends ditvlna_rf

@@ -145,9 +145,27 @@ def test_band_worst_at_either_band_edge(order):
     assert rfmeas.ripple_db(FREQ, magnitude, "case") == pytest.approx(20 * math.log10(4))
 
 
-def test_band_needs_its_edges():
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_band_lowest_at_either_band_edge(order):
+    # Lower values outside the band must be left out.
+    magnitude = np.full(len(FREQ), 4.0)
+    magnitude[0] = magnitude[-1] = 0.1
+    edge = 2 if order == "first" else 6
+    magnitude[edge] = 2.0
+    assert rfmeas.lowest_db(FREQ, magnitude, "case") == pytest.approx(20 * math.log10(2))
+
+
+def test_band_lowest_inside_band():
+    magnitude = np.array([0.1, 0.1, 4.0, 3.0, 0.5, 3.0, 4.0, 0.1, 0.1])
+    assert rfmeas.lowest_db(FREQ, magnitude, "case") == pytest.approx(-6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("measure", [rfmeas.worst_db, rfmeas.lowest_db])
+def test_band_needs_its_edges(measure):
     with pytest.raises(rfmeas.MeasurementError, match="64 GHz"):
-        rfmeas.worst_db(FREQ[:6], np.ones(6), "case")
+        measure(FREQ[:6], np.ones(6), "case")
+    with pytest.raises(rfmeas.MeasurementError, match="58 GHz"):
+        measure(FREQ[3:], np.ones(6), "case")
 
 
 def test_cmrr_sign_follows_paths():
@@ -190,13 +208,14 @@ def test_tone_gain_order():
 @pytest.mark.parametrize("name, expected", [
     ("sparam_flat.dat", {"s21_db": 12.0412, "ripple_db": 0, "s11_db": -13.9794, "k_min": 2.496,
                          "delta_max": 0.22, "cm_mu_min": 2.5, "cmrr_db": 18.0618,
-                         "cm_k_min": 6.7}),
+                         "cm_k_min": 6.7, "s21_min_db": 12.0412}),
     ("sparam_swapped.dat", {"s21_db": -6.0206, "k_min": 6.7, "delta_max": 0.1,
-                            "cm_mu_min": 3.75, "cmrr_db": -18.0618, "cm_k_min": 2.496}),
+                            "cm_mu_min": 3.75, "cmrr_db": -18.0618, "cm_k_min": 2.496,
+                            "s21_min_db": -6.0206}),
     ("sparam_tilt_up.dat", {"s21_db": 10.6, "ripple_db": 1.2, "s11_db": -9,
-                            "s21_58_db": 10, "s21_64_db": 11.2}),
+                            "s21_58_db": 10, "s21_64_db": 11.2, "s21_min_db": 10}),
     ("sparam_tilt_down.dat", {"s21_db": 10.6, "ripple_db": 1.2, "s11_db": -9,
-                              "s21_58_db": 11.2, "s21_64_db": 10}),
+                              "s21_58_db": 11.2, "s21_64_db": 10, "s21_min_db": 10}),
 ])
 def test_sparam_post(tmp_path, name, expected):
     result, figures = run_post("sparam_post.py", "sparam.dat", name, tmp_path)
