@@ -6,7 +6,7 @@ CONFIG := signoff/ditvlna.toml
 TOOLS := ngspice verilator signoff iverilog patch
 PYTHON_MODULES := numpy skrf scipy pytest
 
-.PHONY: all setup check-env main test pytest signoff device clean
+.PHONY: all setup check-env main test pytest signoff device mismatch clean
 
 all: check-env rtl
 
@@ -46,6 +46,17 @@ signoff:
 
 device: all
 	signoff sim $(CONFIG) device --corner tt
+
+# Trim spread over 100 fixed-seed mismatch samples at tt, outside CI (about an hour on 3 cores)
+MISMATCH_CONFIG := signoff/extra/mismatch.toml
+MISMATCH_OUT := build/runs/mismatch
+MISMATCH_JOBS ?= 3
+
+# The statistics are printed even when a sample misses its row, and the target still fails then.
+mismatch: setup all
+	@status=0; signoff sim $(MISMATCH_CONFIG) trim_spread --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) || status=1; \
+	  $(PYTHON) benches/mismatch_stats.py $(MISMATCH_OUT)/spec/values.csv --samples 100 || status=1; \
+	  exit $$status
 
 clean:
 	rm -rf build

@@ -6,9 +6,9 @@ xnb IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xnt PTAIL IBIAS VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u  ; 5 x the diode
 
 * preamplifier, resistively loaded
-xna PA SREP PTAIL VSS sg13_lv_nmos w=80u l=1.5u ng=10 as=16.4p ad=16.4p ps=92.1u pd=92.1u  ; 120 um2, 0.5 mV offset sigma
-xnbb PB SREF PTAIL VSS sg13_lv_nmos w=80u l=1.5u ng=10 as=16.4p ad=16.4p ps=92.1u pd=92.1u
-xrla VDD PA VSS rppd w=2u l=44u  ; about 6 kohm, gain near 4.5
+xna PA SREP PTAIL VSS sg13_lv_nmos w=320u l=1.5u ng=40 as=62p ad=62p ps=343.5u pd=343.5u  ; 480 um2 for 0.25 mV of offset sigma, wide for gm in weak inversion
+xnbb PB SREF PTAIL VSS sg13_lv_nmos w=320u l=1.5u ng=40 as=62p ad=62p ps=343.5u pd=343.5u
+xrla VDD PA VSS rppd w=2u l=44u  ; about 6 kohm, gain near 6
 xrlb VDD PB VSS rppd w=2u l=44u
 
 * kickback filter
@@ -18,12 +18,14 @@ xckb PB VSS cap_cmim w=20u l=20u
 
 * StrongARM, evaluates while CLKC is high
 xmt STAIL CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-xm1 X1 PA STAIL VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u  ; 1.4 mV sigma, 0.3 mV at the input
-xm2 X2 PB STAIL VSS sg13_lv_nmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u
-xm3 OUTN OUTP X1 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm4 OUTP OUTN X2 VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm5 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm6 OUTP OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1 X1 PA STAIL VSS sg13_lv_nmos w=32u l=1u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u  ; 1 mV sigma, 0.16 mV at the input
+xm2 X2 PB STAIL VSS sg13_lv_nmos w=32u l=1u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
+* The latch devices are short so that a decision near the threshold resolves within the
+* evaluation half-period. With 0.4 um the SR latch kept the previous decision there.
+xm3 OUTN OUTP X1 VSS sg13_lv_nmos w=12u l=0.25u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u  ; 3 um2, the largest offset term
+xm4 OUTP OUTN X2 VSS sg13_lv_nmos w=12u l=0.25u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+xm5 OUTN OUTP VDD VDD sg13_lv_pmos w=12u l=0.25u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
+xm6 OUTP OUTN VDD VDD sg13_lv_pmos w=12u l=0.25u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
 
 * reset switches
 xr1 OUTN CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

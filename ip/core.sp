@@ -88,14 +88,14 @@ xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
-xrer_1 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_2 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_3 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_4 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_5 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_6 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_7 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
-xrer_8 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
+xrer_1 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_2 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_3 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_4 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_5 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_6 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_7 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
+xrer_8 EREP VSS VSS rppd w=5u l=6.31u  ; 341 ohm, 0.5 % long for the reference copy and self-heating offsets
 
 * Qm follower
 xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator

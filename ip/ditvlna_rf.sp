@@ -14,13 +14,13 @@ xwe1n E1N VSS cparasitic c=15f  ; bottom plate and feed
 
 * T1 gm boost
 xt1 E1P E1N ET1 B1P B1N BT1 VSS xfmr_boost
-xrbt1 BT1 VB VSS rppd w=2u l=1.4u  ; 216 ohm, damps common mode, 0.3 mV of base current drop
+xrbt1 BT1 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.1 mV of base current drop
 xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 
 * T2 interstage
 xt2 C1P C1N PT2 B2P B2N ST2 VSS xfmr_inter
 xrpt2 PT2 VCC1 VSS rsil w=2u l=2.6u  ; 13 ohm, damps common mode at 9 mV drop
-xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.5 mV of base current drop
+xrst2 ST2 VB VSS rsil w=2u l=35u  ; 125 ohm, its base current drop offsets most of the T1 emitter winding drop of stage 1
 xcst2 ST2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 xrsh B2P B2N VSS rppd w=1u l=1.57u  ; 474 ohm, holds the interstage loaded Q near 3
 xcs2 B2P B2N cap_cmim w=3.58u l=3.58u  ; 19 fF fixed share of the interstage tank

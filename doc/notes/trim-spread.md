@@ -1,0 +1,88 @@
+# Trim spread over mismatch
+
+After the self-trim, each stage carries the replica's unit current times the ratio of their emitter paths. Everything that differs between a stage and the replica reaches the stage current, reduced by the degeneration. This note lists the terms that were measured on the schematic at tt, how each was removed or balanced, and the spread over 100 fixed-seed mismatch samples.
+
+## Spread before the fix
+
+Ten samples of `top` at tt (`signoff sim signoff/ditvlna.toml top --corner tt --samples 10`, schematic) put stage 1 at -3.92 to +2.35 % (mean -0.77 %, sigma 2.23 %) and stage 2 at -0.63 to +2.38 % (mean +0.65 %, sigma 0.86 %).
+
+To split the terms, a scratch deck ran the trim search of the `sparam` testbench (one operating point a bit, the comparator replaced by the sign of SREF minus SREP) and printed the stage currents and the area of every HBT. The scratch decks are not kept in the project. Over samples 1 to 100 at tt it gave these figures.
+
+| Stage | Mean | Sigma | Own area part | Replica area part | Rest |
+|---|---|---|---|---|---|
+| Stage 1 | -0.76 % | 1.56 % | 1.37 % | 0.62 % | 0.28 % |
+| Stage 2 | +0.34 % | 0.76 % | 0.44 % | 0.64 % | 0.25 % |
+
+The parts come from a least-squares fit of each stage error on the mean log-area of the stage's own units and of the replica's. The fit gives an area factor of 0.19 for stage 1, 0.18 for stage 2 and 0.17 for the replica, as the architecture expects at J = 0.5 mA and D = 170 mV. The rest holds the quantisation (an LSB of 0.4 %, so about 0.12 %), the reference copy and the resistor ratios.
+
+Samples 1 to 10 of this search draw the same devices as `top`, so the two can be compared sample by sample. The final codes of `top` differed from the search by -2, -1, +1, +5, +1, 0, -1, +3, 0 and +5 LSB. The comparator therefore added about 1 % of sigma in `top`, against the 0.35 % of the budget, and this was the missing term. The comparator testbench with a ramp of ±6 LSB over 12 us, in a scratch copy run over 30 samples at tt, gave an offset sigma of 1.93 LSB (0.77 % of the current) with the old sizes.
+
+## Systematic terms
+
+Each term below was measured at tt without mismatch, with the trim search, by removing one cause at a time in a scratch copy of the netlist.
+
+| Term | How it was measured | Stage 1 | Stage 2 |
+|---|---|---|---|
+| T1 emitter winding, 5.05 ohm a half, not counted in the stage 1 emitter resistors | winding resistance set to zero | -1.19 % | 0 |
+| stage 1 base current through the T1 base winding and the 216 ohm `xrbt1` | `xrbt1` shorted | -0.14 % | 0 |
+| stage 2 base current through the 50 ohm `xrst2` | `xrst2` shorted | 0 | -0.32 % |
+| replica VCE 0.13 V lower (collector at SREP), so the RF units run hotter | VCC1 and VCC2 lowered to the replica's VCE | +0.30 % | +0.25 % |
+| self-heating alone | `selft=0` on every npn13G2 | +0.31 % | +0.27 % |
+| reference copy at 80 x IREF | static comparator threshold 4017.8 uA against 4000 uA | +0.45 % | +0.45 % |
+
+The VCE term disappears with self-heating off, so Early effect is negligible (VEF is 189 V). The reference copy runs high because its cascode sits at 0.68 V of VDS against 0.22 V in the input branch, so TAIL1 sits 19 mV above TAIL0, and the 6.7 um long mirror devices at 0.35 V of VDS still have a gds of 0.29 per volt of their current. The copy error stays between +0.41 and +0.50 % at all four corners. A cascode gate made from stacked diodes of each kind moved it to between -0.37 and +0.44 %, which is worse, so the mirror was left as it is and its offset is taken out with the replica.
+
+The nominal trim left stage 1 at -0.50 % and stage 2 at +0.45 %, so the stages were 0.96 % apart. Only the T1 winding term is large, and it belongs in stage 1's emitter resistors (`xre1_1` and `xre1_2`), which would need about 335 ohm a unit instead of 340 ohm.
+
+## Fix
+
+### Comparator
+
+The preamplifier pair is four times larger (320/1.5 um, 480 um2, 0.25 mV of sigma) and wider for its length, so its gain rises from about 4.5 to about 6 at the same 100 uA. The StrongARM pair is 32/1 um, and the latch devices are 12/0.25 um instead of 2/0.13 um. The offset was measured with ideal SREP and SREF sources and a ±3 mV ramp over 6 us, in a scratch copy over 30 samples at tt.
+
+| Attempt | Preamplifier pair | StrongARM pair | Latch | Offset sigma | Result |
+|---|---|---|---|---|---|
+| 1 | 320/1.5 um | 32/1 um | 4/0.4 um | 0.65 mV (0.43 %) | over the budget |
+| 2 | 320/1.5 um | 64/1 um | 8/1 um | none | both outputs fell to about 0.5 V before the slow latch resolved, the SR latch saw set and reset together and DEC glitched on every decision |
+| 3 | 320/1.5 um | 32/1 um | 8/0.4 um | 0.52 mV (0.35 %) | `comparator_kickback` 0.23 LSB at tt |
+| 4 | 320/1.5 um | 32/1 um | 12/0.25 um | 0.46 mV (0.31 %) | kept |
+
+With attempt 1, mismatch in the preamplifier alone gave 0.26 mV, in the StrongARM alone 0.73 mV and in its latch devices alone 0.46 mV (13 samples each), so the latch was the main term. In attempt 3 the threshold depended on the direction of the ramp (+0.17 mV rising, +0.02 mV falling). Near the threshold the slower latch did not resolve within the evaluation half-period, and the SR latch kept the previous decision. Doubling the kickback capacitors on PA and PB did not change the 0.23 LSB, so it was not kickback. The shorter latch devices of attempt 4 resolve in time, and the rising and falling ramps then agree within the 0.017 mV step.
+
+### Base-current drops and the replica
+
+`xrbt1` is now a 50 ohm rsil resistor, and `xrst2` is 125 ohm, so that stage 2's base-current drop offsets most of the T1 winding drop of stage 1. Because base current follows beta, this balance holds at tt and moves with the corners.
+
+| `xrst2` | Stage 2 at tt | Stage 2 at ss_hot | Stage 2 at ff_cold |
+|---|---|---|---|
+| 50 ohm | +0.84 % | +0.13 % | +0.93 % |
+| 100 ohm | +0.50 % | -0.86 % | +0.80 % |
+| 150 ohm | +0.19 % | -1.77 % | +0.67 % |
+
+These figures come from the trim search at each corner without mismatch, with `xrbt1` at 50 ohm and the replica resistors at 6.32 um. The 125 ohm value keeps stage 2 near -1.3 % at ss_hot. The replica's emitter resistors are 6.31 um long (341 ohm), 0.5 % above the stage units, which takes out the reference copy and self-heating offsets together. Note that if the stage 1 emitter resistors are corrected for the T1 winding, `xrst2` must go back to about 50 ohm and the replica resistors must be centred again.
+
+After the fix the trim search gives -0.01 % and +0.35 % at tt without mismatch. In the fit of the 100 search samples, the error at zero log-area deviation lies 0.14 % below the figure without mismatch for stage 1 and 0.06 % below for stage 2, because the stage current is not linear in the area, so the means over many samples are expected near -0.15 % and +0.29 %.
+
+## Result
+
+`make mismatch` runs the `trim_spread` testbench of `signoff/extra/mismatch.toml` over 100 fixed-seed samples at tt and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The testbench is `top` without the 61 GHz tone and with a quiet 100 ohm source, at the same 1 ns maximum step, and it reads the currents 64 clock cycles after reset release. A first version let the step grow to 20 ns after the search, and two of its first 22 samples stopped with a time step too small at a clock edge, so it was dropped. The configuration lives outside `signoff/`, so CI does not run it.
+
+The run below (`make mismatch`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 3`, schematic) took 38 minutes on three cores.
+
+| Stage | Mean | Sigma | Worst | Aim |
+|---|---|---|---|---|
+| Stage 1 | -0.28 % | 1.57 % | -3.40 % (sample 19) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | +0.22 % | 0.80 % | -1.69 % (sample 18) | mean at most 0.5 %, sigma at most 1.6 % |
+
+The final codes lie between 12 and 43. Both aims are met, but stage 1 meets its sigma by little. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
+
+Without mismatch, `top` gives these figures (`signoff sim signoff/ditvlna.toml top --corner tt,ss_cold --samples 0`, schematic).
+
+| Corner | Stage 1 | Stage 2 | Code | Gain at 61 GHz | Power |
+|---|---|---|---|---|---|
+| tt | -0.01 % | +0.35 % | 34 | 17.53 dB | 24.35 mW |
+| ss_cold | +0.00 % | -0.01 % | 37 | 15.41 dB | 23.03 mW |
+
+At the other two corners the trim search gives 0.01 % and -1.32 % at ss_hot and -0.25 % and +0.73 % at ff_cold.
+
+The comparator testbench gives a threshold error of 0.070 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_cold`, schematic), against the 0.1 LSB of `comparator_kickback`.
