@@ -76,13 +76,13 @@ The run below (`make mismatch`, that is `signoff sim signoff/extra/mismatch.toml
 
 The final codes lie between 12 and 43. Both aims are met, but stage 1 meets its sigma by little. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
 
-Without mismatch, `top` gives these figures (`signoff sim signoff/ditvlna.toml top --corner tt,ss_cold --samples 0`, schematic).
+Without mismatch, `top` gives these figures (`signoff sim signoff/ditvlna.toml top --corner tt,ss_cold --samples 0`, then the same at ss_hot and ff_cold, schematic).
 
 | Corner | Stage 1 | Stage 2 | Code | Gain at 61 GHz | Power |
 |---|---|---|---|---|---|
 | tt | -0.01 % | +0.35 % | 34 | 17.53 dB | 24.35 mW |
+| ss_hot | +0.01 % | -1.32 % | 42 | 12.53 dB | 22.91 mW |
 | ss_cold | +0.00 % | -0.01 % | 37 | 15.41 dB | 23.03 mW |
-
-At the other two corners the trim search gives 0.01 % and -1.32 % at ss_hot and -0.25 % and +0.73 % at ff_cold.
+| ff_cold | -0.25 % | +0.73 % | 28 | 21.37 dB | 25.63 mW |
 
 The comparator testbench gives a threshold error of 0.070 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_cold`, schematic), against the 0.1 LSB of `comparator_kickback`.
