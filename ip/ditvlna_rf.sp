@@ -14,7 +14,7 @@ xwe1n E1N VSS cparasitic c=15f  ; bottom plate and feed
 
 * T1 gm boost
 xt1 E1P E1N ET1 B1P B1N BT1 VSS xfmr_boost
-xrbt1 BT1 VB VSS rppd w=2u l=1.4u  ; 216 ohm, damps common mode, 0.3 mV of base current drop
+xrbt1 BT1 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.1 mV of base current drop
 xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 
 * T2 interstage
