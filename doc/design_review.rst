@@ -77,3 +77,68 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - J rises to 0.5 mA with D kept at 170 mV (340 ohm unit resistor), which the R9 fix allowed. The same cases were worked through again on the schematic: VB stays 51.4 mV below VDD at ss_cold and full code (50 mV needed), the area factor becomes 0.19 so stage 1 carries about 1.35 % sigma, the DAC span is 0.872 to 1.122 with a 0.40 % LSB, and power at tt is 24.4 mW.
      - Rows ``s21``, ``function`` and ``stage_current_mismatch`` at every corner, ``dac_regulation`` and ``bias_loop_stability``.
+
+Review of the first circuit
+---------------------------
+
+R14 to R23 came from a review of the first circuit as it landed and of the plan for the drawn core. Each fault was shown with a failing case, and the plan was changed by its fix. The figures in the fixes come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At ss_hot (code 41) Sdd21 was 13.19, 12.68 and 11.86 dB at 58, 61 and 64 GHz, peaking at 57.5 GHz. 3 fF more at C1 moved the peak to 55.75 GHz and gave 1.63 dB of ripple, and 5 fF more at B2 left 12.19 dB of S21. The wire loads were 3 to 6 fF on nets that join up to 20 HBT terminals, and none at B1.
+     - serious
+     - Wire loads come from a floor plan of the core (E1 7 fF, B1 5 fF, C1 8 fF, B2 and C2 22 fF), and each lumped block carries the inductance of its feed and of the route inside the core (20 to 55 pH). The blocks were tuned again over the four corners. T2 is now loosely coupled (k about 0.39) with a lighter 877 ohm interstage shunt, which keeps the gain flat where the R7 fix relied on a loaded Q near 3.
+     - Rows ``s21``, ``gain_ripple`` and own row ``s21_band`` (lowest Sdd21 from 58 to 64 GHz, at least 12 dB) at every corner.
+   * - R15
+     - Over ten samples stage 1 ended at -3.92 to +2.35 % (sigma 2.23 %) against 1.35 % for its area, and the comparator offset was about 0.7 % against 0.35 %. Ten samples then all pass about 70 % of the time, and the extracted netlist will draw new samples from the same seeds.
+     - medium
+     - The missing term was the comparator. On the same seeds its decisions moved the code by up to 5 LSB against a comparator-free search, an offset sigma of about 0.77 % of the current. Larger preamplifier, StrongARM and latch devices bring it to 0.31 %. The T1 emitter half-winding and feed (about 5.5 ohm) no longer run stage 1 low, because its emitter resistors are that much shorter, and the replica's resistors are 0.5 % short to take out the reference copy's offset, the replica's lower VCE and stage 2's base-current drop.
+     - Row ``stage_current_mismatch``; ``make mismatch`` runs 100 samples outside CI, and the README gives each stage's mean, sigma and worst.
+   * - R16
+     - ``dac_regulation`` measures the DAC cells, which keep about 0.9 V across them, so it could not fail. At ss_cold and full code VB sat 51.4 mV below VDD, the loop collapsed with about 60 uA more load on VB, and the phase margin was measured at mid-scale only.
+     - medium
+     - The ``dac`` bench prints Qm's emitter against VSET and VB against VDD at full code, and the phase margin at mid-scale and at full code. The regulator's pull-up is doubled, so 60 uA of extra load on VB at ss_cold moves Qm's emitter by about 2 mV instead of 8.6 mV.
+     - Own rows ``vb_regulation`` and ``vb_headroom`` at every corner; ``bias_loop_stability`` takes the worse of the two codes.
+   * - R17
+     - The ``dac`` bench carried a copy of the RF section, so a change to a tap resistor or bypass would leave its loop gain describing another circuit.
+     - minor
+     - The RF section is its own included level, ``ditvlna_rf`` with VB as a port, used by the analog top and by the ``dac`` bench.
+     - Row ``bias_loop_stability``.
+   * - R18
+     - The extraction writes each MOS finger as its own device. With the DAC's 567 fingers split, one ``top`` run at tt did not finish in 10 minutes, and fourteen such runs would pass CI's 30 minutes.
+     - serious
+     - The DAC's fixed part is drawn as 42 fingers of 12 um and the binary cells as 63 unit fingers of 2.1 um, so the core holds 141 MOS fingers. With every finger split, one ``top`` run at tt took 162 s against 114 s unsplit, run side by side on a shared machine.
+     - ``.ci/run`` prints each bench's longest run and CI's wall time.
+   * - R19
+     - Every tuning attempt lost 5.0 to 5.2 dB of S21 from tt to ss_hot, so the old aim of 16 dB at tt gave about 11 dB there, and holding 1.2 dB of ripple cost 0.9 dB at ss_hot.
+     - medium
+     - The aims are set where the rows bind: at least 12.5 dB at 61 GHz and 12 dB across the band at ss_hot, and a ripple of at most 1.4 dB at every corner.
+     - Rows ``s21``, ``gain_ripple`` and ``s21_band``.
+   * - R20
+     - The extraction holds capacitance only. With P and N in mirror halves, Q2's emitter groups would sit 7 to 13 um from the virtual ground (3.5 to 7 pH a side), which loads the interstage by 105 to 190 ohm against its 474 ohm shunt, and a C1 route across the array adds about 45 pH to T2's primary half.
+     - serious
+     - Q2's P and N units are interleaved on a shared emitter plane with Q1 at the centre, and each lumped block carries the estimated inductance of its feed from the core.
+     - Rows ``s21``, ``gain_ripple`` and ``s11`` with the feed inductances in place, on the extracted core once it is drawn.
+   * - R21
+     - With Q1 at the T1 edge, about three rows from the replica's centroid, Q2's 10 mW would leave it about 0.4 K cooler, about 0.3 % of current after degeneration, which simulation cannot show.
+     - medium
+     - Q1 and Qm sit at the centre of the Q2 block and the replica is placed symmetric about the same centre.
+     - The core layout and its picture, once drawn.
+   * - R22
+     - After the trim each stage carries the replica's unit current times Re of the replica over Re of the stage, so matching rests on those resistors, not on Rset, which only sets the DAC's range.
+     - minor
+     - Each group's emitter resistors are placed common-centroid with the replica's.
+     - Row ``stage_current_mismatch`` on the extracted core, once drawn.
+   * - R23
+     - The kit's ``cparasitic`` scales by 1.1 at cap wcs and the extraction's capacitors do not, so at ss_hot the extraction carries 0.8 to 1.6 fF less than the tuned estimates.
+     - minor
+     - The lumped blocks are tuned again on the extraction once the core is drawn.
+     - Rows ``s21`` and ``gain_ripple`` on the extracted core.

@@ -15,7 +15,7 @@ xmcas VCAS VCAS VSS VSS sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * DAC gate line, one finger per DAC half-LSB cell current
 xm2 PG IREF VSS VSS sg13_lv_nmos w=13.4u l=6.7u ng=2 as=3.551p ad=3.551p ps=21.16u pd=21.16u  ; 50 uA
-xpg PG PG VDD VDD sg13_lv_pmos w=108u l=2u ng=108 as=20.67p ad=20.67p ps=150.3u pd=150.3u  ; 108 DAC fingers, 0.46 uA each
+xpg PG PG VDD VDD sg13_lv_pmos w=108u l=2u ng=108 as=20.67p ad=20.67p ps=150.3u pd=150.3u  ; 108 fingers of 1u/2u at 0.46 uA, the gate that every DAC cell mirrors
 
 * local PMOS bias
 xm3 PB IREF VSS VSS sg13_lv_nmos w=13.4u l=6.7u ng=2 as=3.551p ad=3.551p ps=21.16u pd=21.16u  ; 50 uA
