@@ -6,7 +6,7 @@ CONFIG := signoff/ditvlna.toml
 TOOLS := ngspice verilator signoff iverilog patch
 PYTHON_MODULES := numpy skrf scipy pytest
 
-.PHONY: all setup check-env main test pytest signoff device mismatch clean
+.PHONY: all setup check-env main test pytest signoff device mismatch crossings clean
 
 all: check-env rtl
 
@@ -57,6 +57,15 @@ mismatch: setup all
 	@status=0; signoff sim $(MISMATCH_CONFIG) trim_spread --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) || status=1; \
 	  $(PYTHON) benches/mismatch_stats.py $(MISMATCH_OUT)/spec/values.csv --samples 100 || status=1; \
 	  exit $$status
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS_CONFIG := signoff/extra/crossings.toml
+CROSSINGS_CORNERS := ff_hot_low,ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot,ss_fasthbt_cold,ss_fasthbt_hot,ff_slowhbt_cold,ff_slowhbt_hot
+CROSSINGS_OUT := build/runs/crossings
+CROSSINGS_JOBS ?= 4
+
+crossings: setup all
+	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build

@@ -37,7 +37,7 @@ Because the wide fingers gain more current than the diode at ss, mid-scale VSET 
 | ff_cold | 27 | 47 | 0.79 % |
 | tt, ten mismatch samples | 27 to 41 | 35 to 48 | 0.47 to 3.95 % |
 
-The codes with 1 um fingers are those listed under Results in the project overview, and over mismatch those of the trim search in the note on VB headroom at full code. With wide fingers the lowest code is 35 and the highest 48, so the search stays at least 15 codes from either end.
+The codes with 1 um fingers are those of the first cut, and over mismatch those of the trim search in the note on VB headroom at full code. With wide fingers the lowest code is 35 and the highest 48, so the search stays at least 15 codes from either end.
 
 ## Range
 

@@ -51,38 +51,34 @@ With attempt 1, mismatch in the preamplifier alone gave 0.26 mV, in the StrongAR
 
 ### Base-current drops and the replica
 
-`xrbt1` is now a 50 ohm rsil resistor, and `xrst2` is 125 ohm, so that stage 2's base-current drop offsets most of the T1 winding drop of stage 1. Because base current follows beta, this balance holds at tt and moves with the corners.
+`xrbt1` is now a 50 ohm rsil resistor, which leaves 0.1 mV of stage 1 base-current drop at the T1 base tap.
 
-| `xrst2` | Stage 2 at tt | Stage 2 at ss_hot | Stage 2 at ff_cold |
+A first fix balanced the stages with a 125 ohm `xrst2`, so that stage 2's base-current drop offset most of the T1 winding drop of stage 1. Base current follows beta, so this balance held at tt only and left stage 2 at -1.32 % at ss_hot. The winding drop is a fixed resistance in stage 1's emitter path, so it is now taken out there. The stage 1 emitter resistors (`xre1_1`, `xre1_2`) are 6.19 um long, about 335 ohm, so that each unit's half-winding and feed (about 5.5 ohm at the present T1) and its share of the tap resistors add up to the 340 ohm of the other groups. `xrst2` is back at 50 ohm. Note that a change to T1's emitter inductance or to its feed moves this balance, because the lumped block sets its series resistance from Q = 12.
+
+The replica's emitter resistors are then 6.25 um long (about 338 ohm), 0.5 % short. That takes out the reference copy (+0.45 %), the replica's lower VCE (+0.3 %) and stage 2's base-current drop (-0.3 %) together. The trim search without mismatch (a scratch copy of the `sparam` search that prints the stage currents, schematic) then gives these stage errors. They are the same as those of `top` at each corner, because the comparator picks the same code.
+
+| Corner | Code | Stage 1 | Stage 2 |
 |---|---|---|---|
-| 50 ohm | +0.84 % | +0.13 % | +0.93 % |
-| 100 ohm | +0.50 % | -0.86 % | +0.80 % |
-| 150 ohm | +0.19 % | -1.77 % | +0.67 % |
+| tt | 39 | +0.20 % | +0.04 % |
+| ss_hot | 38 | +0.32 % | -0.54 % |
+| ss_cold | 35 | +0.22 % | -0.14 % |
+| ff_cold | 46 | -0.12 % | +0.06 % |
 
-These figures come from the trim search at each corner without mismatch, with `xrbt1` at 50 ohm and the replica resistors at 6.32 um. The 125 ohm value keeps stage 2 near -1.3 % at ss_hot. The replica's emitter resistors are 6.31 um long (341 ohm), 0.5 % above the stage units, which takes out the reference copy and self-heating offsets together. Note that if the stage 1 emitter resistors are corrected for the T1 winding, `xrst2` must go back to about 50 ohm and the replica resistors must be centred again.
-
-After the fix the trim search gives -0.01 % and +0.35 % at tt without mismatch. In the fit of the 100 search samples, the error at zero log-area deviation lies 0.14 % below the figure without mismatch for stage 1 and 0.06 % below for stage 2, because the stage current is not linear in the area, so the means over many samples are expected near -0.15 % and +0.29 %.
+In the fit of the 100 search samples, the error at zero log-area deviation lies 0.14 % below the figure without mismatch for stage 1 and 0.06 % below for stage 2, because the stage current is not linear in the area. The means over many samples are therefore expected near zero.
 
 ## Result
 
-`make mismatch` runs the `trim_spread` testbench of `signoff/extra/mismatch.toml` over 100 fixed-seed samples at tt and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The testbench is `top` without the 61 GHz tone and with a quiet 100 ohm source, at the same 1 ns maximum step, and it reads the currents 64 clock cycles after reset release. A first version let the step grow to 20 ns after the search, and two of its first 22 samples stopped with a time step too small at a clock edge, so it was dropped. The configuration lives outside `signoff/`, so CI does not run it.
+`make mismatch` runs the `trim_spread` testbench of `signoff/extra/mismatch.toml` over 100 fixed-seed samples at tt and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The testbench is `top` without the 61 GHz tone and with a quiet 100 ohm source, at the same 1 ns maximum step, and it reads the currents 64 clock cycles after reset release. A first version let the step grow to 20 ns after the search, and two of its first 22 samples stopped with a time step too small at a clock edge, so it was dropped. The configuration lives outside the folder of configurations that CI runs.
 
-The run below (`make mismatch`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 3`, schematic) took 38 minutes on three cores.
+The run below (`make mismatch MISMATCH_JOBS=7`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 7`, schematic) took 17 minutes on seven cores.
 
 | Stage | Mean | Sigma | Worst | Aim |
 |---|---|---|---|---|
-| Stage 1 | -0.28 % | 1.57 % | -3.40 % (sample 19) | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 | +0.22 % | 0.80 % | -1.69 % (sample 18) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 | -0.01 % | 1.60 % (1.595) | +3.46 % (sample 34) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | -0.01 % | 0.81 % | -2.00 % (sample 18) | mean at most 0.5 %, sigma at most 1.6 % |
 
-The final codes lie between 12 and 43. Both aims are met, but stage 1 meets its sigma by little. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
+The final codes lie between 17 and 49. Both means are centred, and stage 1 meets its sigma aim by very little. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
 
-Without mismatch, `top` gives these figures (`signoff sim signoff/ditvlna.toml top --corner tt,ss_cold --samples 0`, then the same at ss_hot and ff_cold, schematic).
+With the first fix (`xrst2` at 125 ohm, the replica 0.5 % long) the same 100 samples gave stage 1 at -0.28 % mean and 1.57 % sigma and stage 2 at +0.22 % and 0.80 %, on the circuit before the RF blocks and the DAC were changed.
 
-| Corner | Stage 1 | Stage 2 | Code | Gain at 61 GHz | Power |
-|---|---|---|---|---|---|
-| tt | -0.01 % | +0.35 % | 34 | 17.53 dB | 24.35 mW |
-| ss_hot | +0.01 % | -1.32 % | 42 | 12.53 dB | 22.91 mW |
-| ss_cold | +0.00 % | -0.01 % | 37 | 15.41 dB | 23.03 mW |
-| ff_cold | -0.25 % | +0.73 % | 28 | 21.37 dB | 25.63 mW |
-
-The comparator testbench gives a threshold error of 0.070 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_cold`, schematic), against the 0.1 LSB of `comparator_kickback`.
+The comparator testbench gives a threshold error of 0.070 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_cold`, schematic), against the 0.1 LSB of `comparator_kickback`. At ff_cold, where that row does not apply, it gives 0.149 LSB.
