@@ -8,18 +8,18 @@ xnt PTAIL IBIAS VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd
 * preamplifier, resistively loaded
 xna PA SREP PTAIL VSS sg13_lv_nmos w=320u l=1.5u ng=40 as=62p ad=62p ps=343.5u pd=343.5u  ; 480 um2 for 0.25 mV of offset sigma, wide for gm in weak inversion
 xnbb PB SREF PTAIL VSS sg13_lv_nmos w=320u l=1.5u ng=40 as=62p ad=62p ps=343.5u pd=343.5u
-xrla VDD PA VSS rppd w=2u l=44u  ; about 6 kohm, gain near 6
-xrlb VDD PB VSS rppd w=2u l=44u
+xrla VDD PA VSS rppd w=2u l=33u  ; about 4.5 kohm, gain near 4.5, keeps the pair saturated at ff, 85 C and 1.14 V
+xrlb VDD PB VSS rppd w=2u l=33u
 
 * kickback filter
 * The StrongARM kicks PA and PB by about 140 mV without these, and the preamplifier's Cgd carries it on to the sense nodes.
-xcka PA VSS cap_cmim w=20u l=20u  ; 0.6 pF, 4 ns with the load
+xcka PA VSS cap_cmim w=20u l=20u  ; 0.6 pF, 3 ns with the load
 xckb PB VSS cap_cmim w=20u l=20u
 
 * StrongARM, evaluates while CLKC is high
 xmt STAIL CLKC VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-xm1 X1 PA STAIL VSS sg13_lv_nmos w=32u l=1u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u  ; 1 mV sigma, 0.16 mV at the input
-xm2 X2 PB STAIL VSS sg13_lv_nmos w=32u l=1u ng=16 as=6.38p ad=6.38p ps=40.38u pd=40.38u
+xm1 X1 PA STAIL VSS sg13_lv_nmos w=64u l=1u ng=32 as=12.6p ad=12.6p ps=79.6u pd=79.6u  ; 0.7 mV sigma, 0.16 mV at the input
+xm2 X2 PB STAIL VSS sg13_lv_nmos w=64u l=1u ng=32 as=12.6p ad=12.6p ps=79.6u pd=79.6u
 * The latch devices are short so that a decision near the threshold resolves within the
 * evaluation half-period. With 0.4 um the SR latch kept the previous decision there.
 xm3 OUTN OUTP X1 VSS sg13_lv_nmos w=12u l=0.25u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u  ; 3 um2, the largest offset term

@@ -22,46 +22,59 @@ Every unit group drops the same D = 170 mV across kit resistors in its emitter p
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs).
+Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). Every RF node carries its estimated wire load from a floor plan of the core, and each lumped block carries the inductance of its feed (design note "RF wire loads and feed inductance").
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 61 GHz (dB) | at least 12 | 17.66 | 12.68 | 15.55 | 21.51 |
-| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.99 | 1.33 | 1.44 | 1.33 |
-| Noise figure 58 to 64 GHz (dB) | at most 7 | 5.07 | 6.39 | 5.15 | 4.29 |
-| Differential S11 58 to 64 GHz (dB) | at most -8 | -13.6 | -17.8 | -14.6 | -11.0 |
-| Differential K, 1 to 110 GHz | above 1 | 46.7 | 82.3 | 60.9 | 31.2 |
-| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.934 | 0.931 | 0.931 | 0.938 |
-| Common-mode mu, 1 to 110 GHz | above 1 | 1.37 | 1.49 | 1.38 | 1.31 |
-| Stage current error after trim (%) | at most 5 | 0.50 | 0.61 | 0.52 | 0.70 |
-| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 17.52 | 12.54 | 15.41 | 21.35 |
-| Power (mW) | at most 40 at tt | 24.35 | 23.02 | 23.05 | 25.59 |
-| DAC droop at full code (%) | at most 2 | 0.43 | 0.43 | 0.53 | 0.40 |
-| VB loop phase margin (deg) | at least 45 | 75.8 | 82.4 | 87.3 | 70.3 |
-| VB settling after an MSB step (ns) | below 350 | 119 | 185 | 248 | 99 |
-| Comparator threshold, ramp against static (LSB) | below 0.1 | 0.020 | | 0.010 | |
-| CMRR at 61 GHz (dB), stretch | at least 10 | 40.6 | 36.5 | 38.6 | 43.7 |
+| S21 at 58 GHz (dB) | | @s21_58_db@ |
+| S21 at 61 GHz (dB) | at least 12 | @s21_db@ |
+| S21 at 64 GHz (dB) | | @s21_64_db@ |
+| Lowest S21, 58 to 64 GHz (dB) | at least 12 | @s21_min_db@ |
+| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | @ripple_db@ |
+| Noise figure 58 to 64 GHz (dB) | at most 7 | @nf_db@ |
+| Differential S11 58 to 64 GHz (dB) | at most -8 | @s11_db@ |
+| Differential K, 1 to 110 GHz | above 1 | @k_min@ |
+| Differential abs(Delta), 1 to 110 GHz | below 1 | @delta_max@ |
+| Common-mode mu, 1 to 110 GHz | above 1 | @cm_mu_min@ |
+| Stage current error after trim (%) | at most 5 | @trim_error_pct@ |
+| Transient gain at 61 GHz after self-trim (dB) | at least 12 | @gain_db@ |
+| Power (mW) | at most 40 at tt | @power_mw@ |
+| DAC droop at full code (%) | at most 2 | @droop_pct@ |
+| Qm's emitter against VSET at full code (mV) | within 2 | @vb_error_mv@ |
+| VDD minus VB at full code (mV) | at least 50 | @vb_headroom_mv@ |
+| VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | @loop_pm_deg@ |
+| VB settling after an MSB step (ns) | below 350 | @settle_ns@ |
+| Comparator threshold, ramp against static (LSB) | below 0.1 | @threshold_error_lsb@ |
+| CMRR at 61 GHz (dB), stretch | at least 10 | @cmrr_db@ |
 
-The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 33, 41, 36 and 27 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs.
+The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were @codes@ at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it.
 
 ![Sdd21, Sdd11 and noise figure at the four corners](doc/img/rf_corners.png)
 
-The plot is written by `doc/plots.py` from the run folders of that `signoff run`.
+The plot is written by `doc/plots.py` from the run folders of that `signoff run`. At ss_hot the gain is flat from about 53 to 70 GHz, so the passband is centred on the band with room for the extraction to move it.
 
 ### Mismatch
 
-Ten fixed-seed mismatch samples of `top` at tt, schematic, same run:
+Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs `top` without the tone (the `trim_spread` testbench) and took 17 minutes on seven cores.
 
-| Stage | Mean error | Sigma | Range | Budget sigma |
-|---|---|---|---|---|
-| Stage 1 (two units, 1.0 mA) | -0.77 % | 2.23 % | -3.92 to +2.35 % | about 1.4 % |
-| Stage 2 (twenty units, 10 mA) | +0.65 % | 0.86 % | -0.63 to +2.38 % | under 1 % |
+| Stage | Samples | Mean error | Sigma | Worst | Aim |
+|---|---|---|---|---|---|
+| Stage 1 (two units, 1.0 mA) | 10 | @m10_1@ | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 (twenty units, 10 mA) | 10 | @m10_2@ | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 | 100 | -0.01 % | 1.60 % | +3.46 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | 100 | -0.01 % | 0.81 % | -2.00 % | mean at most 0.5 %, sigma at most 1.6 % |
 
-The worst sample is 3.92 %, inside the 5 % limit, and no sample ends at code 0 or 63. Stage 1 spreads more than its budget. Its own area error (one unit a side) is the main term. The comparator offset adds more than the budget allowed: a scratch run of the comparator over ten mismatch samples with a ±4 LSB ramp, made while the bias blocks were designed at J = 0.35 mA, gave an offset sigma of about 1.4 LSB (0.7 % of the current) against the 0.35 % of the budget.
+Over the 100 samples the final codes lie between 17 and 49, so the search never reaches either end. Stage 1 meets its sigma aim by very little, because the areas of its own two units and of the replica alone give 1.50 %. The comparator adds 0.31 % (0.46 mV of offset sigma, 30 samples of a scratch testbench), and its offset was the term missing from the first cut's budget. The terms, their sizes and the fixes are in the design note "Trim spread over mismatch".
+
+### Crossings
+
+The shortest testbench of each block was run once at nine crossings of the specification's ranges, outside CI. The figures are in `doc/crossings.md`.
 
 ### Device and run time
 
-One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run took 2 min 7 s alone at tt (`signoff sim signoff/ditvlna.toml top --corner tt --samples 0`), and up to 251 s in the full run, where its fourteen runs share the machine's eight cores with the other benches. The whole `signoff run` took 6 min 49 s.
+One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. @runtime@
+
+The core will be drawn with at most about 150 MOS fingers, because the extraction writes each finger as its own device. The DAC is sized for that today (141 fingers in the core), and one `top` run at tt on a netlist with every finger split took 162 s against 114 s unsplit (design note "DAC in wide fingers").
 
 ## Getting started
 
@@ -76,12 +89,20 @@ Only a final line of `SIGNOFF PASS` from `signoff run` means the macro is signed
 
 While you work on one block, run its bench at one corner, for example `signoff sim signoff/ditvlna.toml sparam --corner tt`.
 
+Two targets run records that are too long for CI. Their results are written down in the design notes and in `doc/crossings.md`:
+
+```
+make mismatch    # 100 fixed-seed mismatch samples of the self-trim at tt
+make crossings   # the shortest testbench of each block at nine crossings of the ranges
+```
+
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | `ditvlna` | `ip/ditvlna.sp` | macro top: the analog top, the trim logic in d_cosim between bridges, kit buffers and clock gate |
-| `ditvlna_analog` | `ip/ditvlna_analog.sp` | every analog block, DC blocks, tap resistors and bypass capacitors |
+| `ditvlna_analog` | `ip/ditvlna_analog.sp` | the RF section and the bias blocks |
+| `ditvlna_rf` | `ip/ditvlna_rf.sp` | the RF section with VB as a port: the core, T1, T2, the output coil, DC blocks, tap resistors and bypass capacitors |
 | `core` | `ip/core.sp` | RF units, Q2 neutralisation dummies, replica, Qm, emitter resistors, DAC and Rset |
 | `vb_regulator` | `ip/vb_regulator.sp` | two-stage amplifier that drives VB until Qm's emitter sits at VSET |
 | `xfmr_boost` | `ip/xfmr_boost.sp` | T1, emitter-to-base transformer with negative coupling |
@@ -92,7 +113,7 @@ While you work on one block, run its bench at one corner, for example `signoff s
 | `comparator` | `ip/comparator.sp` | preamplifier, StrongARM, SR latch |
 | `trim_sar` | `rtl/trim_sar.sv` | successive-approximation trim, four clock periods per bit |
 
-Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, and an estimated capacitance to substrate. A planted fault in `tests/faults/` winds T1 with positive coupling, and the `s11` row catches it.
+Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction will hold capacitance only. A planted fault in `tests/faults/` winds T1 with positive coupling, and the `s11` row catches it.
 
 ## Ports
 
@@ -110,4 +131,4 @@ Coils and transformers are lumped half-windings with every coupling, a series re
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. The behavioural Verilog-A model, the OpenROAD flow of the trim logic, the drawn and extracted core, the later planted faults and the runs at the crossings of the specification's ranges are not done yet. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
+`signoff/pending` lists what is not built or not met. The behavioural Verilog-A model, the OpenROAD flow of the trim logic, the drawn and extracted core and the later planted faults are not done yet. Until the core is drawn, every figure rests on estimated wire loads and feed inductances, and the lumped blocks will be tuned again on the extraction. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
