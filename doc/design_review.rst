@@ -100,7 +100,7 @@ R14 to R23 came from a review of the first circuit as it landed and of the plan 
    * - R15
      - Over ten samples stage 1 ended at -3.92 to +2.35 % (sigma 2.23 %) against 1.35 % for its area, and the comparator offset was about 0.7 % against 0.35 %. Ten samples then all pass about 70 % of the time, and the extracted netlist will draw new samples from the same seeds.
      - medium
-     - The missing term was the comparator. On the same seeds its decisions moved the code by up to 5 LSB against a comparator-free search, an offset sigma of about 0.77 % of the current. Larger preamplifier, StrongARM and latch devices bring it to 0.31 %. The T1 emitter half-winding and feed (about 5.5 ohm) no longer run stage 1 low, because its emitter resistors are that much shorter, and the replica's resistors are 0.5 % short to take out the reference copy's offset, the replica's lower VCE and stage 2's base-current drop.
+     - The missing term was the comparator. On the same seeds its decisions moved the code by up to 5 LSB against a comparator-free search, an offset sigma of about 0.77 % of the current. Larger preamplifier, StrongARM and latch devices, with preamplifier loads that keep it saturated at the fast and hot crossings, bring it to 0.35 %. The T1 emitter half-winding and feed (about 5.5 ohm) no longer run stage 1 low, because its emitter resistors are that much shorter, and the replica's resistors are 0.5 % short to take out the reference copy's offset, the replica's lower VCE and stage 2's base-current drop.
      - Row ``stage_current_mismatch``; ``make mismatch`` runs 100 samples outside CI, and the README gives each stage's mean, sigma and worst.
    * - R16
      - ``dac_regulation`` measures the DAC cells, which keep about 0.9 V across them, so it could not fail. At ss_cold and full code VB sat 51.4 mV below VDD, the loop collapsed with about 60 uA more load on VB, and the phase margin was measured at mid-scale only.

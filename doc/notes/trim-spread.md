@@ -38,16 +38,17 @@ The nominal trim left stage 1 at -0.50 % and stage 2 at +0.45 %, so the stages w
 
 ### Comparator
 
-The preamplifier pair is four times larger (320/1.5 um, 480 um2, 0.25 mV of sigma) and wider for its length, so its gain rises from about 4.5 to about 6 at the same 100 uA. The StrongARM pair is 32/1 um, and the latch devices are 12/0.25 um instead of 2/0.13 um. The offset was measured with ideal SREP and SREF sources and a ±3 mV ramp over 6 us, in a scratch copy over 30 samples at tt.
+The preamplifier pair is four times larger (320/1.5 um, 480 um2, 0.25 mV of sigma) and wider for its length. With its 6 kohm loads its gain rose from about 4.5 to about 6 at the same 100 uA, but the loads are now about 4.5 kohm for headroom, which brings the gain back near 4.5. The StrongARM pair is 64/1 um, and the latch devices are 12/0.25 um instead of 2/0.13 um. The offset was measured with ideal SREP and SREF sources and a ±3 mV ramp over 6 us, in a scratch copy over 30 samples at tt.
 
 | Attempt | Preamplifier pair | StrongARM pair | Latch | Offset sigma | Result |
 |---|---|---|---|---|---|
 | 1 | 320/1.5 um | 32/1 um | 4/0.4 um | 0.65 mV (0.43 %) | over the budget |
 | 2 | 320/1.5 um | 64/1 um | 8/1 um | none | both outputs fell to about 0.5 V before the slow latch resolved, the SR latch saw set and reset together and DEC glitched on every decision |
 | 3 | 320/1.5 um | 32/1 um | 8/0.4 um | 0.52 mV (0.35 %) | `comparator_kickback` 0.23 LSB at tt |
-| 4 | 320/1.5 um | 32/1 um | 12/0.25 um | 0.46 mV (0.31 %) | kept |
+| 4 | 320/1.5 um | 32/1 um | 12/0.25 um | 0.46 mV (0.31 %) | the preamplifier left saturation at ff, 85 C and 1.14 V |
+| 5 | 320/1.5 um, 4.5 kohm loads | 64/1 um | 12/0.25 um | 0.52 mV (0.35 %) | kept |
 
-With attempt 1, mismatch in the preamplifier alone gave 0.26 mV, in the StrongARM alone 0.73 mV and in its latch devices alone 0.46 mV (13 samples each), so the latch was the main term. In attempt 3 the threshold depended on the direction of the ramp (+0.17 mV rising, +0.02 mV falling). Near the threshold the slower latch did not resolve within the evaluation half-period, and the SR latch kept the previous decision. Doubling the kickback capacitors on PA and PB did not change the 0.23 LSB, so it was not kickback. The shorter latch devices of attempt 4 resolve in time, and the rising and falling ramps then agree within the 0.017 mV step.
+With attempt 1, mismatch in the preamplifier alone gave 0.26 mV, in the StrongARM alone 0.73 mV and in its latch devices alone 0.46 mV (13 samples each), so the latch was the main term. In attempt 3 the threshold depended on the direction of the ramp (+0.17 mV rising, +0.02 mV falling). Near the threshold the slower latch did not resolve within the evaluation half-period, and the SR latch kept the previous decision. Doubling the kickback capacitors on PA and PB did not change the 0.23 LSB, so it was not kickback. The shorter latch devices of attempt 4 resolve in time, and the rising and falling ramps then agree within the 0.017 mV step. Attempt 4 lost the preamplifier's gain at the fast, hot crossings, and attempt 5 lowers its loads and doubles the StrongARM pair (design note "Comparator preamplifier headroom").
 
 ### Base-current drops and the replica
 
@@ -70,15 +71,15 @@ In the fit of the 100 search samples, the error at zero log-area deviation lies 
 
 `make mismatch` runs the `trim_spread` testbench of `signoff/extra/mismatch.toml` over 100 fixed-seed samples at tt and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The testbench is `top` without the 61 GHz tone and with a quiet 100 ohm source, at the same 1 ns maximum step, and it reads the currents 64 clock cycles after reset release. A first version let the step grow to 20 ns after the search, and two of its first 22 samples stopped with a time step too small at a clock edge, so it was dropped. The configuration lives outside the folder of configurations that CI runs.
 
-The run below (`make mismatch MISMATCH_JOBS=7`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 7`, schematic) took 17 minutes on seven cores.
+The run below (`make mismatch MISMATCH_JOBS=8`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 8`, schematic) took 16 minutes on eight cores.
 
 | Stage | Mean | Sigma | Worst | Aim |
 |---|---|---|---|---|
-| Stage 1 | -0.01 % | 1.60 % (1.595) | +3.46 % (sample 34) | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 | -0.01 % | 0.81 % | -2.00 % (sample 18) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 | -0.01 % | 1.58 % | +3.46 % (sample 34) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | -0.01 % | 0.80 % | -2.00 % (sample 18) | mean at most 0.5 %, sigma at most 1.6 % |
 
-The final codes lie between 17 and 49. Both means are centred, and stage 1 meets its sigma aim by very little. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
+The final codes lie between 17 and 49. Both means are centred, and stage 1 meets its sigma aim by very little. With the comparator before its headroom mend (6 kohm preamplifier loads, 32/1 um StrongARM pair) the same run gave 1.60 % and 0.81 %. Before the fix, the comparator-free search gave 1.56 % over the same seeds, of which its own area gives 1.37 % and the replica's 0.62 %, so the HBT areas alone take 1.50 % of the 1.6 %. A replica of 16 units would bring its part to 0.44 % at 4 mA more in the replica and in the reference copy.
 
 With the first fix (`xrst2` at 125 ohm, the replica 0.5 % long) the same 100 samples gave stage 1 at -0.28 % mean and 1.57 % sigma and stage 2 at +0.22 % and 0.80 %, on the circuit before the RF blocks and the DAC were changed.
 
-The comparator testbench gives a threshold error of 0.070 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_cold`, schematic), against the 0.1 LSB of `comparator_kickback`. At ff_cold, where that row does not apply, it gives 0.149 LSB.
+The comparator testbench gives a threshold error of 0.060 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_hot,ss_cold,ff_cold`, schematic), against the 0.1 LSB of `comparator_kickback`. At ss_hot and ff_cold, where that row does not apply, it gives 0.040 and 0.099 LSB.
