@@ -26,28 +26,28 @@ Every figure below comes from the schematic (no layout is drawn yet), from one `
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 58 GHz (dB) | | @s21_58_db@ |
-| S21 at 61 GHz (dB) | at least 12 | @s21_db@ |
-| S21 at 64 GHz (dB) | | @s21_64_db@ |
-| Lowest S21, 58 to 64 GHz (dB) | at least 12 | @s21_min_db@ |
-| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | @ripple_db@ |
-| Noise figure 58 to 64 GHz (dB) | at most 7 | @nf_db@ |
-| Differential S11 58 to 64 GHz (dB) | at most -8 | @s11_db@ |
-| Differential K, 1 to 110 GHz | above 1 | @k_min@ |
-| Differential abs(Delta), 1 to 110 GHz | below 1 | @delta_max@ |
-| Common-mode mu, 1 to 110 GHz | above 1 | @cm_mu_min@ |
-| Stage current error after trim (%) | at most 5 | @trim_error_pct@ |
-| Transient gain at 61 GHz after self-trim (dB) | at least 12 | @gain_db@ |
-| Power (mW) | at most 40 at tt | @power_mw@ |
-| DAC droop at full code (%) | at most 2 | @droop_pct@ |
-| Qm's emitter against VSET at full code (mV) | within 2 | @vb_error_mv@ |
-| VDD minus VB at full code (mV) | at least 50 | @vb_headroom_mv@ |
-| VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | @loop_pm_deg@ |
-| VB settling after an MSB step (ns) | below 350 | @settle_ns@ |
-| Comparator threshold, ramp against static (LSB) | below 0.1 | @threshold_error_lsb@ |
-| CMRR at 61 GHz (dB), stretch | at least 10 | @cmrr_db@ |
+| S21 at 58 GHz (dB) | | 20.08 | 15.69 | 18.44 | 23.95 |
+| S21 at 61 GHz (dB) | at least 12 | 20.07 | 15.90 | 18.60 | 23.62 |
+| S21 at 64 GHz (dB) | | 20.25 | 16.06 | 18.81 | 23.49 |
+| Lowest S21, 58 to 64 GHz (dB) | at least 12 | 20.05 | 15.69 | 18.44 | 23.49 |
+| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.21 | 0.37 | 0.37 | 0.46 |
+| Noise figure 58 to 64 GHz (dB) | at most 7 | 4.65 | 5.91 | 4.84 | 3.93 |
+| Differential S11 58 to 64 GHz (dB) | at most -8 | -14.0 | -17.3 | -13.9 | -11.9 |
+| Differential K, 1 to 110 GHz | above 1 | 14.4 | 26.9 | 20.1 | 8.2 |
+| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.930 | 0.926 | 0.927 | 0.933 |
+| Common-mode mu, 1 to 110 GHz | above 1 | 1.38 | 1.51 | 1.40 | 1.29 |
+| Stage current error after trim (%) | at most 5 | 0.20 | 0.54 | 0.22 | 0.12 |
+| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 19.93 | 15.74 | 18.45 | 23.49 |
+| Power (mW) | at most 40 at tt | 24.50 | 23.16 | 23.13 | 25.74 |
+| DAC droop at full code (%) | at most 2 | 0.45 | 0.47 | 0.57 | 0.40 |
+| Qm's emitter against VSET at full code (mV) | within 2 | 0.67 | -0.26 | -1.00 | 0.78 |
+| VDD minus VB at full code (mV) | at least 50 | 165.7 | 120.3 | 51.4 | 238.1 |
+| VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | 80.4 | 84.5 | 88.9 | 75.9 |
+| VB settling after an MSB step (ns) | below 350 | 130 | 186 | 257 | 109 |
+| Comparator threshold, ramp against static (LSB) | below 0.1 | 0.060 | | 0.030 | |
+| CMRR at 61 GHz (dB), stretch | at least 10 | 36.7 | 34.1 | 34.8 | 39.7 |
 
-The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were @codes@ at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it.
+The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it.
 
 ![Sdd21, Sdd11 and noise figure at the four corners](doc/img/rf_corners.png)
 
@@ -55,24 +55,24 @@ The plot is written by `doc/plots.py` from the run folders of that `signoff run`
 
 ### Mismatch
 
-Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs `top` without the tone (the `trim_spread` testbench) and took 17 minutes on seven cores.
+Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs `top` without the tone (the `trim_spread` testbench) and took 16 minutes on eight cores.
 
 | Stage | Samples | Mean error | Sigma | Worst | Aim |
 |---|---|---|---|---|---|
-| Stage 1 (two units, 1.0 mA) | 10 | @m10_1@ | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 (twenty units, 10 mA) | 10 | @m10_2@ | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 1 | 100 | -0.01 % | 1.60 % | +3.46 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 | 100 | -0.01 % | 0.81 % | -2.00 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 (two units, 1.0 mA) | 10 | -0.41 % | 1.88 % | +3.00 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 (twenty units, 10 mA) | 10 | -0.09 % | 0.55 % | +0.91 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 | 100 | -0.01 % | 1.58 % | +3.46 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | 100 | -0.01 % | 0.80 % | -2.00 % | mean at most 0.5 %, sigma at most 1.6 % |
 
-Over the 100 samples the final codes lie between 17 and 49, so the search never reaches either end. Stage 1 meets its sigma aim by very little, because the areas of its own two units and of the replica alone give 1.50 %. The comparator adds 0.31 % (0.46 mV of offset sigma, 30 samples of a scratch testbench), and its offset was the term missing from the first cut's budget. The terms, their sizes and the fixes are in the design note "Trim spread over mismatch".
+A sigma from ten samples is uncertain by about a quarter, so the aims are judged on the 100. Over the 100 samples the final codes lie between 17 and 49, so the search never reaches either end. Stage 1 meets its sigma aim by very little, because the areas of its own two units and of the replica alone give 1.50 %. The comparator adds 0.35 % (0.52 mV of offset sigma, 30 samples of a scratch testbench), and its offset was the term missing from the first cut's budget. The terms, their sizes and the fixes are in the design note "Trim spread over mismatch".
 
 ### Crossings
 
-The shortest testbench of each block was run once at nine crossings of the specification's ranges, outside CI. The figures are in `doc/crossings.md`.
+The shortest testbench of each block was run once at nine crossings of the specification's ranges, outside CI. Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`.
 
 ### Device and run time
 
-One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. @runtime@
+One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run at tt takes about 2 minutes alone, and took at most 136 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 467 s in all, and it prints each bench's longest run and its own wall time.
 
 The core will be drawn with at most about 150 MOS fingers, because the extraction writes each finger as its own device. The DAC is sized for that today (141 fingers in the core), and one `top` run at tt on a netlist with every finger split took 162 s against 114 s unsplit (design note "DAC in wide fingers").
 
