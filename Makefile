@@ -47,14 +47,14 @@ signoff:
 device: all
 	signoff sim $(CONFIG) device --corner tt
 
-# Trim spread over 100 fixed-seed mismatch samples at tt, outside CI (about an hour on 3 cores)
+# Trim spread over 100 fixed-seed mismatch samples of top at tt, outside CI (about half an hour on 8 cores)
 MISMATCH_CONFIG := signoff/extra/mismatch.toml
 MISMATCH_OUT := build/runs/mismatch
-MISMATCH_JOBS ?= 3
+MISMATCH_JOBS ?= $(shell nproc)
 
 # The statistics are printed even when a sample misses its row, and the target still fails then.
 mismatch: setup all
-	@status=0; signoff sim $(MISMATCH_CONFIG) trim_spread --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) || status=1; \
+	@status=0; signoff sim $(MISMATCH_CONFIG) top --corner tt --samples 100 --out $(MISMATCH_OUT) -j $(MISMATCH_JOBS) || status=1; \
 	  $(PYTHON) benches/mismatch_stats.py $(MISMATCH_OUT)/spec/values.csv --samples 100 || status=1; \
 	  exit $$status
 
@@ -62,7 +62,7 @@ mismatch: setup all
 CROSSINGS_CONFIG := signoff/extra/crossings.toml
 CROSSINGS_CORNERS := ff_hot_low,ss_fastpass_cold,ss_fastpass_hot,ff_slowpass_cold,ff_slowpass_hot,ss_fasthbt_cold,ss_fasthbt_hot,ff_slowhbt_cold,ff_slowhbt_hot
 CROSSINGS_OUT := build/runs/crossings
-CROSSINGS_JOBS ?= 4
+CROSSINGS_JOBS ?= $(shell nproc)
 
 crossings: setup all
 	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)

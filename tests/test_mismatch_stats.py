@@ -1,4 +1,4 @@
-# Trim spread script and the stage-current measures of its testbench
+# Trim spread script
 import math
 import re
 import subprocess
@@ -6,8 +6,6 @@ import sys
 from pathlib import Path
 
 import pytest
-
-from test_bench_measures import STAND_IN, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "mismatch_stats.py"
@@ -95,25 +93,3 @@ def test_missing_stage_fails(tmp_path):
     path = write_values(tmp_path, [1.0, -3.0, 2.0], [])
     assert run_script(path, 3).returncode != 0
 
-
-def spread_deck(stage1, stage2, code):
-    text = (ROOT / "benches" / "trim_spread.sp").read_text()
-    text = re.sub(r"^\.include .*$", "", text, flags=re.M)
-    bits = {f"b{bit}": ("VDD" if code >> bit & 1 else "VSS") for bit in range(6)}
-    stand_in = STAND_IN.format(stage1=stage1, stage2=stage2, gain=1.0, **bits)
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.param vdd=1.2\n{stand_in}\n{rest}"
-
-
-@pytest.mark.parametrize("stage1, stage2, code, error1, error2", [
-    ("1.03m", "9.6m", 41, 3.0, -4.0),
-    ("0.98m", "10.2m", 22, -2.0, 2.0),
-])
-def test_spread_bench_stage_errors(tmp_path, stage1, stage2, code, error1, error2):
-    figures = run_deck(spread_deck(stage1, stage2, code), tmp_path, "trim_spread")
-    print(f"  mismatch stats: bench errors {figures['stage1_error_pct']:.3f} and {figures['stage2_error_pct']:.3f} %")
-    assert figures["stage1_error_pct"] == pytest.approx(error1, abs=0.01)
-    assert figures["stage2_error_pct"] == pytest.approx(error2, abs=0.01)
-    assert figures["trim_error_pct"] == pytest.approx(max(abs(error1), abs(error2)), abs=0.01)
-    assert figures["trim_code"] == code
-    assert figures["done"] == 1

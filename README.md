@@ -55,7 +55,7 @@ The plot is written by `doc/plots.py` from the run folders of that `signoff run`
 
 ### Mismatch
 
-Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs `top` without the tone (the `trim_spread` testbench) and took 16 minutes on eight cores.
+Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs the same `top` testbench over 100 seeds and took 24 minutes on eight cores.
 
 | Stage | Samples | Mean error | Sigma | Worst | Aim |
 |---|---|---|---|---|---|

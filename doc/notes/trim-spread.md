@@ -69,9 +69,11 @@ In the fit of the 100 search samples, the error at zero log-area deviation lies 
 
 ## Result
 
-`make mismatch` runs the `trim_spread` testbench of `signoff/extra/mismatch.toml` over 100 fixed-seed samples at tt and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The testbench is `top` without the 61 GHz tone and with a quiet 100 ohm source, at the same 1 ns maximum step, and it reads the currents 64 clock cycles after reset release. A first version let the step grow to 20 ns after the search, and two of its first 22 samples stopped with a time step too small at a clock edge, so it was dropped. The configuration lives outside the folder of configurations that CI runs.
+`make mismatch` runs the `top` testbench over 100 fixed-seed samples at tt through `signoff/extra/mismatch.toml`, which adds a row on each stage's error, and prints each stage's mean, sigma and worst sample with `benches/mismatch_stats.py`. The configuration lives outside the folder of configurations that CI runs.
 
-The run below (`make mismatch MISMATCH_JOBS=8`, that is `signoff sim signoff/extra/mismatch.toml trim_spread --corner tt --samples 100 --out build/runs/mismatch -j 8`, schematic) took 16 minutes on eight cores.
+A copy of `top` without the tone ran the same samples in two thirds of the time and gave the same mean, sigma and worst to the last printed digit, but it repeated most of the `top` deck, so it was dropped. A version of that copy that let the step grow to 20 ns after the search stopped with a time step too small at a clock edge in two of its first 22 samples.
+
+The run below (`make mismatch` on eight cores, that is `signoff sim signoff/extra/mismatch.toml top --corner tt --samples 100 --out build/runs/mismatch -j 8`, schematic) took 24 minutes.
 
 | Stage | Mean | Sigma | Worst | Aim |
 |---|---|---|---|---|
