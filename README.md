@@ -72,7 +72,7 @@ The shortest testbench of each block was run once at nine crossings of the speci
 
 ### Device and run time
 
-One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run at tt takes about 2 minutes alone, and took at most 136 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 467 s in all, and it prints each bench's longest run and its own wall time.
+One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run at tt takes about 2 minutes alone, and took at most 108 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 363 s in all, and it prints each bench's longest run and its own wall time.
 
 The core will be drawn with at most about 150 MOS fingers, because the extraction writes each finger as its own device. The DAC is sized for that today (141 fingers in the core), and one `top` run at tt on a netlist with every finger split took 162 s against 114 s unsplit (design note "DAC in wide fingers").
 
