@@ -111,3 +111,30 @@ def write(ly, top, path):
     opt.write_context_info = False
     opt.format = "GDS2"
     top.write(path, opt) if hasattr(top, "write") else ly.write(path, opt)
+
+
+def cuts(cell, cut, x1, y1, x2, y2, size=0.19, space=0.22, inset=0.06):
+    """An array of square cuts (Via1 to Via4) filling a box, inset from its edges."""
+    x1, x2 = min(x1, x2) + inset, max(x1, x2) - inset
+    y1, y2 = min(y1, y2) + inset, max(y1, y2) - inset
+    nx = max(1, int((x2 - x1 + space) // (size + space)))
+    ny = max(1, int((y2 - y1 + space) // (size + space)))
+    sx = (x1 + x2 - nx * size - (nx - 1) * space) / 2
+    sy = (y1 + y2 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = sx + i * (size + space)
+            y = sy + j * (size + space)
+            rect(cell, cut, x, y, x + size, y + size)
+
+
+CUT_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+
+def jump(cell, bottom, top, x1, y1, x2, y2):
+    """Metal pads on every layer from bottom to top over a box, with cuts between (Metal1 to Metal5)."""
+    i, j = METALS.index(bottom), METALS.index(top)
+    for k in range(i, j + 1):
+        rect(cell, METALS[k], x1, y1, x2, y2)
+    for k in range(i, j):
+        cuts(cell, CUT_ABOVE[METALS[k]], x1, y1, x2, y2)

@@ -1,0 +1,311 @@
+"""HBT array of the core: Q1, Qm, Q2 with its neutralisation units, and the replica."""
+from kit import cuts, npn13g2, place, rect, via, via_stack
+
+COLUMN_PITCH = 6.7   # abutted substrate rings
+ROW_PITCH = 8.0      # four 0.7 um tracks between facing strips
+TRACK = 0.7
+HALF_WIDTH = 50.0
+HALF_HEIGHT = 38.0
+
+# npn13G2 terminals, unflipped
+C_STRIP = (-0.925, 1.01, 0.925, 1.25)
+B_STRIP = (-0.975, -1.26, 0.975, -1.02)
+E_METAL2 = (-0.925, -0.785, 0.925, 0.77)
+E_METAL1 = (-0.35, -0.785, 0.35, 0.77)
+
+# unit kinds: collector, base, emitter
+NETS = {
+    "Q2P": ("C2P", "B2P", "TAP2"), "Q2N": ("C2N", "B2N", "TAP2"),
+    "QDP": ("C2P", "B2N", "B2N"), "QDN": ("C2N", "B2P", "B2P"),
+    "QR": ("SREP", "VB", "EREP"), "QM": ("VDD", "VB", "VQM"),
+    "Q1P": ("C1P", "B1P", "E1P"), "Q1N": ("C1N", "B1N", "E1N"),
+    "D": ("VSS", "VSS", "VSS"),
+}
+
+# edge straps on Metal4, inner to outer; the output coil faces the west edge and the T2
+# secondary the east edge, so both phases of each leave on one edge
+STRAPS_LEFT = [("C2P", 1.5), ("C2N", 1.5), ("EREP", 1.0), ("SREP", 1.0), ("VB", 1.0), ("VQM", 1.0), ("VDD", 1.5)]
+STRAPS_RIGHT = [("B2N", 1.5), ("B2P", 1.5), ("EREP", 1.0), ("SREP", 1.0), ("VB", 1.0)]
+RF_SIDE = {"C2P": -1, "C2N": -1, "B2P": 1, "B2N": 1}
+STRAP_START = 36.0
+STRAP_SPACE = 0.6
+RF_SPACE = 2.5   # less coupling between the phases
+
+# channel tracks, bottom to top, a bias track between the two phases; C1 and B1 take the
+# tracks farthest from E1 and end on top metal at their stubs
+TRACKS = {
+    -4: ["C2P", "SREP", "C2N"],
+    -3: ["B2N", "VB", "B2P"],
+    -2: ["C2P", "SREP", "C2N"],
+    -1: ["B1", "B2N", "VB", "B2P"],
+    0: ["C2N", "VDD", "C2P", "C1"],
+    1: ["B2P", "VB", "B2N"],
+    2: ["C2N", "SREP", "C2P"],
+    3: ["B2P", "VB", "B2N"],
+}
+
+# base lines carry base current only
+WIDTH = {"C2P": 0.7, "C2N": 0.7}
+NARROW = 0.45
+
+
+def column_x(c):
+    return (abs(c) - 0.5) * COLUMN_PITCH * (1 if c > 0 else -1)
+
+
+def flipped(r):
+    return r % 2 == 1
+
+
+def kind(r, c):
+    """The unit at row r, column c (columns -5..-1 and 1..5, rows -4..4)."""
+    if abs(c) == 5 or abs(r) == 4:
+        return "D"
+    if r == 0:
+        return {-1: "Q1P", 1: "Q1N", -2: "QM"}.get(c, "D")
+    left = c < 0
+    if abs(r) == 1 or (abs(r) == 2 and abs(c) == 1):
+        # the lower rows swap phase so the P and N halves share one centroid
+        p_side = ((abs(c) % 2 == 1) == left) != (r < 0)
+        return "Q2P" if p_side else "Q2N"
+    if (abs(r) == 2 and abs(c) == 2) or (abs(r) == 3 and abs(c) == 4):
+        return "QR"
+    p_left = (r + (-abs(c))) % 2 == 0
+    return "QDP" if p_left == left else "QDN"
+
+
+def strap_x(side, net):
+    """Inner and outer x of an edge strap."""
+    x = STRAP_START
+    for name, width in (STRAPS_LEFT if side < 0 else STRAPS_RIGHT):
+        if name == net:
+            return (-x, -x - width) if side < 0 else (x, x + width)
+        x += width + (RF_SPACE if name in RF_SIDE else STRAP_SPACE)
+    return None
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    rect(cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def local(r, c, bx):
+    """A box of the unflipped unit moved to row r, column c."""
+    x, y = column_x(c), r * ROW_PITCH
+    s = -1 if flipped(r) else 1
+    y1, y2 = sorted((y + s * bx[1], y + s * bx[3]))
+    return (x + bx[0], y1, x + bx[2], y2)
+
+
+class Array:
+    def __init__(self, ly):
+        self.ly = ly
+        self.cell = ly.create_cell("hbt_array")
+        self.unit = npn13g2(ly)
+        self.lines = {}   # (channel, net) -> list of stub x
+        self.pads = {}
+
+    def draw(self):
+        self.place_units()
+        self.draw_stubs()
+        self.draw_tracks()
+        self.draw_emitters()
+        self.draw_dummies()
+        self.draw_straps()
+        self.draw_stage1()
+        self.draw_guard()
+        return self.cell, self.pads
+
+    def units(self):
+        for r in range(-4, 5):
+            for c in list(range(-5, 0)) + list(range(1, 6)):
+                yield r, c, kind(r, c)
+
+    def place_units(self):
+        for r, c, _ in self.units():
+            place(self.cell, self.unit, column_x(c), r * ROW_PITCH, mirror_x=flipped(r))
+
+    def track_y(self, channel, net):
+        """Centre of a track in the channel between rows channel and channel + 1."""
+        low = channel * ROW_PITCH + 1.26 + 0.5
+        high = (channel + 1) * ROW_PITCH - 1.26 - 0.5
+        names = TRACKS[channel]
+        n = len(names)
+        step = (high - low - TRACK) / (n - 1) if n > 1 else 0
+        if n < 4:
+            step = (high - low - TRACK) / 3
+        return low + TRACK / 2 + names.index(net) * step
+
+    def draw_stubs(self):
+        for r, c, k in self.units():
+            if k == "D":
+                continue
+            collector, base, _ = NETS[k]
+            up = -1 if flipped(r) else 1
+            for terminal, net in (("C", collector), ("B", base)):
+                faces_up = (terminal == "C") == (up == 1)
+                channel = r if faces_up else r - 1
+                offset = -0.5 if faces_up else 0.5
+                strip = C_STRIP if terminal == "C" else B_STRIP
+                x1, y1, x2, y2 = local(r, c, strip)
+                strip_y = (y1 + y2) / 2
+                x = column_x(c) + offset
+                track = net[:2] if k in ("Q1P", "Q1N") else net
+                y = self.track_y(channel, track)
+                if y > strip_y:
+                    box(self.cell, "Metal2", x - 0.35, y1, x + 0.35, y + 0.35)
+                else:
+                    box(self.cell, "Metal2", x - 0.35, y - 0.35, x + 0.35, y2)
+                cuts(self.cell, "Via1", x - 0.35, y1, x + 0.35, y2, inset=0.025)
+                if k in ("Q1P", "Q1N"):
+                    self.stage1_stub[net] = (x, y)
+                    continue
+                half = WIDTH.get(net, NARROW) / 2
+                cuts(self.cell, "Via2", x - 0.35, y - half, x + 0.35, y + half)
+                self.lines.setdefault((channel, net), []).append(x)
+
+    def draw_tracks(self):
+        for (channel, net), xs in self.lines.items():
+            y = self.track_y(channel, net)
+            half = WIDTH.get(net, NARROW) / 2
+            sides = []
+            if net in RF_SIDE:
+                sides = [(RF_SIDE[net], min(xs) - 0.35, max(xs) + 0.35)]
+            else:
+                left = [x for x in xs if x < 0]
+                right = [x for x in xs if x > 0]
+                if left:
+                    sides.append((-1, min(left) - 0.35, max(left) + 0.35))
+                if right:
+                    sides.append((1, min(right) - 0.35, max(right) + 0.35))
+            for side, x1, x2 in sides:
+                inner, outer = strap_x(side, net)
+                end = outer
+                box(self.cell, "Metal3", end, y - half, x2 if side < 0 else x1, y + half)
+                box(self.cell, "Metal3", x1, y - half, x2, y + half)
+                cuts(self.cell, "Via3", inner, y - half, outer, y + half)
+                self.strap_span(side, net, y)
+
+    def strap_span(self, side, net, y):
+        key = (side, net)
+        low, high = self.spans.get(key, (y, y))
+        self.spans[key] = (min(low, y - TRACK / 2), max(high, y + TRACK / 2))
+
+    def draw_emitters(self):
+        # Q2 emitter planes on Metal1 and Metal2, joined to the central TAP2 strap
+        for r in (-2, -1, 1, 2):
+            reach = 4 if abs(r) == 1 else 1
+            x1 = column_x(-reach) - 0.925
+            x2 = column_x(reach) + 0.925
+            e = local(r, 1, E_METAL2)
+            box(self.cell, "Metal2", x1, e[1], x2, e[3])
+            e1 = local(r, 1, E_METAL1)
+            box(self.cell, "Metal1", column_x(-reach) - 0.35, e1[1], column_x(reach) + 0.35, e1[3])
+            y = r * ROW_PITCH
+            for layer, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
+                box(self.cell, layer, -1.6, y - 0.6, 1.6, y + 0.6)
+                cuts(self.cell, cut, -1.6, y - 0.6, 1.6, y + 0.6)
+        box(self.cell, "Metal4", -2.0, -HALF_HEIGHT, 2.0, 2 * ROW_PITCH + 0.6)
+        self.pads["TAP2"] = [("Metal4", -2.0, -HALF_HEIGHT, 2.0, -HALF_HEIGHT + 2.0)]
+
+        # neutralisation units: emitter tied to own base
+        for r, c, k in self.units():
+            if k in ("QDP", "QDN"):
+                e = local(r, c, (-0.35, -1.26, 0.35, -0.785))
+                box(self.cell, "Metal1", *e)
+
+        # replica and Qm emitters on Metal3 at emitter height to the edge straps
+        for r, c, k in self.units():
+            if k not in ("QR", "QM"):
+                continue
+            net = NETS[k][2]
+            x, y = column_x(c), r * ROW_PITCH
+            cuts(self.cell, "Via2", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
+            side = -1 if c < 0 else 1
+            inner, outer = strap_x(side, net)
+            box(self.cell, "Metal3", x + 0.8 * -side, y - 0.6, outer, y + 0.6)
+            cuts(self.cell, "Via3", inner, y - 0.6, outer, y + 0.6)
+            self.strap_span(side, net, y - 0.6)
+            self.strap_span(side, net, y + 0.6)
+
+    def draw_dummies(self):
+        for r, c, k in self.units():
+            if k != "D":
+                continue
+            box(self.cell, "Metal1", *local(r, c, (-0.975, -1.26, 0.975, 1.25)))
+            # join to the next dummy in the row
+            n = c + 1 if c != -1 else 1
+            if abs(n) <= 5 and kind(r, n) == "D":
+                y = r * ROW_PITCH
+                box(self.cell, "Metal1", column_x(c), y - 0.6, column_x(n), y + 0.6)
+        # dummy columns as one spine, tied to the guard
+        for side in (-1, 1):
+            x = column_x(5 * side)
+            box(self.cell, "Metal1", x - 0.975, -4 * ROW_PITCH - 1.26, x + 0.975, 4 * ROW_PITCH + 1.26)
+            for r in range(-4, 5):
+                y = r * ROW_PITCH
+                box(self.cell, "Metal1", x, y - 0.6, side * 34.8, y + 0.6)
+        # dummy rows to the guard
+        for side in (-1, 1):
+            y = 4 * ROW_PITCH * side
+            for c in (-3, 3):
+                x = column_x(c)
+                box(self.cell, "Metal1", x - 0.6, y, x + 0.6, side * 36.8)
+
+    def draw_straps(self):
+        for (side, net), (low, high) in self.spans.items():
+            inner, outer = strap_x(side, net)
+            bottom = low if net in ("B2P", "B2N", "C2P", "C2N") else -HALF_HEIGHT
+            box(self.cell, "Metal4", inner, bottom, outer, high)
+            if bottom == -HALF_HEIGHT:
+                self.pads.setdefault(net, []).append(("Metal4", min(inner, outer), bottom, max(inner, outer), bottom + 2.0))
+        # left and right bias straps joined on Metal5 below the guard
+        for i, net in enumerate(("EREP", "SREP", "VB")):
+            y = -HALF_HEIGHT + 0.5 + i * 1.6
+            x_left = sum(strap_x(-1, net)) / 2
+            x_right = sum(strap_x(1, net)) / 2
+            for x in (x_left, x_right):
+                box(self.cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+                cuts(self.cell, "Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+            box(self.cell, "Metal5", x_left - 0.5, y - 0.5, x_right + 0.5, y + 0.5)
+
+        # RF ports at the side edges on TopMetal1
+        for side, net, y in ((-1, "C2P", 3.0), (-1, "C2N", -3.0), (1, "B2N", 3.0), (1, "B2P", -3.0)):
+            inner, outer = strap_x(side, net)
+            x = (inner + outer) / 2
+            via(self.cell, "Metal4", "TopMetal1", x, y)
+            box(self.cell, "TopMetal1", x, y - 1.0, side * HALF_WIDTH, y + 1.0)
+            self.pads[net] = [("TopMetal1", side * HALF_WIDTH - side * 2.0, y - 1.0, side * HALF_WIDTH, y + 1.0)]
+
+    def draw_stage1(self):
+        # Q1 leaves on top metal to the north edge, facing T1 and the T2 primary
+        for net, (x, y) in self.stage1_stub.items():
+            side = -1 if net.endswith("P") else 1
+            rise = side * (7.5 if net.startswith("C") else 12.5)
+            box(self.cell, "Metal3", min(x, rise) - 0.4, y - 0.35, max(x, rise) + 0.4, y + 0.35)
+            cuts(self.cell, "Via2", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+            via(self.cell, "Metal3", "TopMetal1", rise, y)
+            box(self.cell, "TopMetal1", rise - 0.82, y - 0.82, rise + 0.82, HALF_HEIGHT)
+            self.pads[net] = [("TopMetal1", rise - 0.82, HALF_HEIGHT - 2.0, rise + 0.82, HALF_HEIGHT)]
+        for net, c in (("E1P", -1), ("E1N", 1)):
+            x = column_x(c)
+            via(self.cell, "Metal2", "TopMetal1", x, 0.0)
+            place(self.cell, self.top_via, x, 0.0)
+            box(self.cell, "TopMetal2", x - 1.0, -1.0, x + 1.0, HALF_HEIGHT)
+            self.pads[net] = [("TopMetal2", x - 1.0, HALF_HEIGHT - 2.0, x + 1.0, HALF_HEIGHT)]
+
+    def draw_guard(self):
+        from kit import pcell
+        side_tap = pcell(self.ly, "ptap1", w="1u", l="70u")
+        end_tap = pcell(self.ly, "ptap1", w="66u", l="1u")
+        for side in (-1, 1):
+            place(self.cell, side_tap, side * 34.8 - 0.5, -35.0)
+            place(self.cell, end_tap, -33.0, side * 36.8 - 0.5)
+        self.pads["VSS"] = [("Metal1", -33.0, -37.3, 33.0, -36.3)]
+
+
+def draw_hbts(ly):
+    array = Array(ly)
+    array.stage1_stub = {}
+    array.top_via = via_stack(ly, "TopMetal1", "TopMetal2", 1, 1)
+    array.spans = {}
+    return array.draw()
