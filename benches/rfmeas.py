@@ -204,6 +204,17 @@ def highest(freq, values, path, band=STABILITY_SPAN):
     return float(values[mask][index]), float(freq[mask][index])
 
 
+def port_capacitance_ff(freq, s2, port, z0, path, target=CENTRE):
+    """Im(Y)/omega in fF at one port of a two-port, with the other port shorted.
+
+    On a differential two-port from mixed_mode (z0 = R_DIFF) this is the
+    capacitance between the two pins plus half of each pin's capacitance to ground.
+    """
+    index = need_frequency(freq, target, path)
+    admittance = skrf.network.s2y(s2[index:index + 1], z0=z0)[0]
+    return float(admittance[port, port].imag / (2 * math.pi * freq[index]) * 1e15)
+
+
 def cmrr_db(freq, sdd21, scc21, path, target=CENTRE):
     index = need_frequency(freq, target, path)
     return float(20 * math.log10(abs(sdd21[index]) / abs(scc21[index])))

@@ -174,6 +174,59 @@ def make_tone():
     write_wrdata(os.path.join(CASES, "tone_no_vsrc.dat"), ["time", "vout"], [time, vout])
 
 
+# Stage-2 pair of the core bench: (conductance, capacitance) of each pin to ground,
+# capacitances between the pins of a pair, Cbc of each side, the neutralising
+# capacitance of each side and gm
+CORE_PAIR = {"g_base": 20e-3, "c_base": 40e-15, "c_bases": 5e-15,
+             "g_collector": 5e-3, "c_collector": 30e-15, "c_collectors": 3e-15,
+             "c_bc": 10e-15, "c_neutral": 8e-15, "gm": 0.1}
+
+
+def core_admittance(f, pair):
+    """Nodal Y of the pair on ports B2P, B2N, C2P, C2N."""
+    omega = 2 * math.pi * f
+    y = np.zeros((4, 4), dtype=complex)
+
+    def branch(a, b, value):
+        y[a, a] += value
+        y[b, b] += value
+        y[a, b] -= value
+        y[b, a] -= value
+
+    for node in (0, 1):
+        y[node, node] += pair["g_base"] + 1j * omega * pair["c_base"]
+    for node in (2, 3):
+        y[node, node] += pair["g_collector"] + 1j * omega * pair["c_collector"]
+    branch(0, 1, 1j * omega * pair["c_bases"])
+    branch(2, 3, 1j * omega * pair["c_collectors"])
+    branch(0, 2, 1j * omega * pair["c_bc"])
+    branch(1, 3, 1j * omega * pair["c_bc"])
+    branch(0, 3, 1j * omega * pair["c_neutral"])
+    branch(1, 2, 1j * omega * pair["c_neutral"])
+    y[2, 0] += pair["gm"]
+    y[3, 1] += pair["gm"]
+    return y
+
+
+def admittance_to_s(y, z0=50.0):
+    unit = np.eye(len(y))
+    return (unit - z0 * y) @ np.linalg.inv(unit + z0 * y)
+
+
+def make_core():
+    neutral = [admittance_to_s(core_admittance(f, CORE_PAIR)) for f in SPARAM_GRID]
+    write_sparam("core_neutral.dat", SPARAM_GRID, neutral)
+    one_side = dict(CORE_PAIR, c_neutral=4e-15)
+    write_sparam("core_half_neutral.dat", SPARAM_GRID,
+                 [admittance_to_s(core_admittance(f, one_side)) for f in SPARAM_GRID])
+
+    # damaged copies of the neutral case
+    keep = np.abs(SPARAM_GRID - 61 * GHZ) > 1
+    write_sparam("core_no_61ghz.dat", SPARAM_GRID[keep], neutral[:int(keep.sum())])
+    write_sparam("core_no_s12.dat", SPARAM_GRID, neutral, drop="s_1_2")
+    damage("core_neutral.dat", "core_garbled.dat", "garble")
+
+
 def make_example():
     """Two rows as ngspice 45 wrote them, for the column pairing."""
     with open(os.path.join(CASES, "wrdata_example.dat"), "w") as handle:
@@ -190,6 +243,7 @@ def main():
     make_sparam()
     make_noise()
     make_tone()
+    make_core()
     print("make_cases: done")
 
 

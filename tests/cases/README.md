@@ -15,3 +15,6 @@ Every file here except this one is written by `tests/make_cases.py`. Run it from
 | `tone_loss.dat` | 1 mV out and 4 mV EMF, gain -6.02 dB |
 | `tone_harmonic_5pct.dat` | `tone_12db.dat` with a 5 % third harmonic, still 12.04 dB |
 | `tone_harmonic_20pct.dat`, `tone_short.dat`, `tone_no_vsrc.dat` | must be refused |
+| `core_neutral.dat` | the `core` bench's stage-2 pair as an admittance network (each pin 20 mS and 40 fF at the base, 5 mS and 30 fF at the collector, 5 fF between the bases, 3 fF between the collectors, Cbc 10 fF, 8 fF neutralising, gm 100 mS a side). abs(Sdd12) -34.47 dB, abs(Sdd21) 7.84 dB, 34 fF at B2, 27 fF at C2 |
+| `core_half_neutral.dat` | the same with 4 fF neutralising. abs(Sdd12) -25.32 dB, abs(Sdd21) 7.45 dB, 32 fF at B2, 25 fF at C2 |
+| `core_garbled.dat`, `core_no_61ghz.dat`, `core_no_s12.dat` | must be refused |
