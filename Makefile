@@ -6,7 +6,7 @@ CONFIG := signoff/ditvlna.toml
 TOOLS := ngspice verilator signoff iverilog patch
 PYTHON_MODULES := numpy skrf scipy pytest
 
-.PHONY: all setup check-env main test pytest signoff device mismatch crossings clean
+.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout-plot clean
 
 all: check-env rtl
 
@@ -66,6 +66,12 @@ CROSSINGS_JOBS ?= $(shell nproc)
 
 crossings: setup all
 	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)
+
+# Picture of the drawn core, with the klayout module of the kit's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plot:
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/layout/core.gds core doc/img/core_layout.png
 
 clean:
 	rm -rf build
