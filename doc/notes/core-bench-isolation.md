@@ -29,6 +29,6 @@ The row `q2_isolation` asks at most -33 dB at every corner, 6 dB above the worst
 | 2 fF from each collector to its own base | -35.8 (ff_cold) | met |
 | two of the ten dummies of one side removed | -35.6 (ff_cold) | met |
 | 4 fF from each collector to its own base | -30.6 (ff_cold) | fails |
-| every dummy of one side removed | -21.3 (ss_cold) | fails |
+| every dummy of one side removed | -21.3 (tt) | fails |
 
-A symmetric layout adds collector-to-base coupling on both diagonals alike, so it stays well inside the limit. The row fails when one side's neutralisation is lost or when about 4 fF of collector-to-base coupling per side goes uncompensated.
+Mirror symmetry alone does not protect the row, because coupling from each collector to its own base adds to Cbc on both sides alike. The routes must add as much coupling from each collector to the opposite base, within about 3 fF a side. The row fails when one side's neutralisation is lost or when about 4 fF of collector-to-base coupling per side goes uncompensated.
