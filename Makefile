@@ -6,9 +6,9 @@ CONFIG := signoff/ditvlna.toml
 TOOLS := ngspice verilator signoff iverilog patch
 PYTHON_MODULES := numpy skrf scipy pytest
 
-.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout-plot clean
+.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot clean
 
-all: check-env rtl
+all: check-env rtl layout
 
 include mk/rtl.mk
 
@@ -67,10 +67,16 @@ CROSSINGS_JOBS ?= $(shell nproc)
 crossings: setup all
 	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)
 
-# Picture of the drawn core, with the klayout module of the kit's Python
+# Drawn core, with the klayout module of the kit's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout-plot:
+layout: build/layout/core.gds
+
+build/layout/core.gds: $(wildcard layout/*.py)
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+layout-plot: build/layout/core.gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/layout/core.gds core doc/img/core_layout.png
 
 clean:

@@ -101,19 +101,6 @@ xrer_8 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the refe
 xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator
 xrem VQM VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, D = 170 mV at J
 
-* estimated wire loads
-* From the floor plan, each with twice its coupling to the opposite net, as the differential signal sees it.
-xwe1p E1P VSS cparasitic c=7f  ; TopMetal1 from Q1 to the T1 edge
-xwe1n E1N VSS cparasitic c=7f  ; TopMetal1 from Q1 to the T1 edge
-xwb1p B1P VSS cparasitic c=5f  ; Metal5 from Q1 to the T1 edge
-xwb1n B1N VSS cparasitic c=5f  ; Metal5 from Q1 to the T1 edge
-xwc1p C1P VSS cparasitic c=8f  ; TopMetal1 from Q1 across the Q2 rows to the T2 edge
-xwc1n C1N VSS cparasitic c=8f  ; TopMetal1 from Q1 across the Q2 rows to the T2 edge
-xwb2p B2P VSS cparasitic c=22f  ; three Metal3 row lines, Metal5 bar at the T2 edge, 20 via stacks
-xwb2n B2N VSS cparasitic c=22f  ; three Metal3 row lines, Metal5 bar at the T2 edge, 20 via stacks
-xwc2p C2P VSS cparasitic c=22f  ; three Metal3 row lines, Metal5 bar at the coil edge, 20 via stacks
-xwc2n C2N VSS cparasitic c=22f  ; three Metal3 row lines, Metal5 bar at the coil edge, 20 via stacks
-
 * --- bias section ---
 * 6-bit DAC into Rset
 * The binary cells are 2.1u/2u fingers of about 0.96 uA, one finger an LSB, and the fixed part is
@@ -178,8 +165,5 @@ xpuhalf GHALF HALF VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xrset1 VSET SETMID VSS rppd w=5u l=6.28u
 xrset2 SETMID VSS VSS rppd w=5u l=6.28u
 
-* wire loads
-xwpg PG VSS cparasitic c=100f
-xwset VSET VSS cparasitic c=50f
 * --- end of bias section ---
 .ends core

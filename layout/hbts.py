@@ -288,10 +288,12 @@ class Array:
             self.pads[net] = [("TopMetal1", rise - 0.82, HALF_HEIGHT - 2.0, rise + 0.82, HALF_HEIGHT)]
         for net, c in (("E1P", -1), ("E1N", 1)):
             x = column_x(c)
+            # the TopMetal2 riser sits 1 um outward, clear of the ET1 route on the symmetry line
+            riser = x + (-1.0 if c < 0 else 1.0)
             via(self.cell, "Metal2", "TopMetal1", x, 0.0)
-            place(self.cell, self.top_via, x, 0.0)
-            box(self.cell, "TopMetal2", x - 1.0, -1.0, x + 1.0, HALF_HEIGHT)
-            self.pads[net] = [("TopMetal2", x - 1.0, HALF_HEIGHT - 2.0, x + 1.0, HALF_HEIGHT)]
+            place(self.cell, self.top_via, riser, 0.0)
+            box(self.cell, "TopMetal2", riser - 1.0, -1.0, riser + 1.0, HALF_HEIGHT)
+            self.pads[net] = [("TopMetal2", riser - 1.0, HALF_HEIGHT - 2.0, riser + 1.0, HALF_HEIGHT)]
 
     def draw_guard(self):
         from kit import pcell

@@ -119,6 +119,9 @@ def cuts(cell, cut, x1, y1, x2, y2, size=0.19, space=0.22, inset=0.06):
     y1, y2 = min(y1, y2) + inset, max(y1, y2) - inset
     nx = max(1, int((x2 - x1 + space) // (size + space)))
     ny = max(1, int((y2 - y1 + space) // (size + space)))
+    if nx > 3 and ny > 3 and space < 0.29:
+        # arrays of more than three rows and columns need the wider spacing (V1.b1 to V4.b1)
+        return cuts(cell, cut, x1 - inset, y1 - inset, x2 + inset, y2 + inset, size, 0.29, inset)
     sx = (x1 + x2 - nx * size - (nx - 1) * space) / 2
     sy = (y1 + y2 - ny * size - (ny - 1) * space) / 2
     for i in range(nx):

@@ -1,0 +1,183 @@
+"""Core of ditvlna: HBT array, emitter resistor array and DAC, with every wire between them."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from kit import cuts, new_layout, pin, place, rect, via, write  # noqa: E402
+from dac import draw_dac  # noqa: E402
+import hbts  # noqa: E402
+from resistors import draw_resistors  # noqa: E402
+
+GAP_DAC = 3.0     # DAC top to resistor array bottom
+GAP_RES = 4.0     # resistor array top to HBT array bottom, room for the ET1 jog
+PORT = 2.0        # length of a port's pin box along its wire
+
+
+def span(pads, net, index=0):
+    metal, x1, y1, x2, y2 = pads[net][index]
+    return metal, x1, y1, x2, y2
+
+
+def moved(pad, dx, dy):
+    metal, x1, y1, x2, y2 = pad
+    return metal, x1 + dx, y1 + dy, x2 + dx, y2 + dy
+
+
+class Core:
+    def __init__(self):
+        self.ly = new_layout()
+        self.top = self.ly.create_cell("core")
+
+    def draw(self):
+        self.place_blocks()
+        self.join_emitters()
+        self.join_set()
+        self.join_supplies()
+        self.label_ports()
+        return self.ly, self.top
+
+    def place_blocks(self):
+        ly, top = self.ly, self.top
+        dac, dac_pads = draw_dac(ly)
+        res, res_pads = draw_resistors(ly)
+        hbt, hbt_pads = hbts.draw_hbts(ly)
+
+        dac_width = dac_pads["VSS"][0][3] - dac_pads["VSS"][0][1]
+        res_width = res_pads["VSS"][0][3] - res_pads["VSS"][0][1]
+        dac_height = max(p[4] for pads in dac_pads.values() for p in pads)
+        res_height = max(p[4] for pads in res_pads.values() for p in pads)
+
+        self.dac_x = -dac_width / 2
+        self.res_x = -res_width / 2
+        self.res_y = dac_height + GAP_DAC
+        self.hbt_y = self.res_y + res_height + GAP_RES + hbts.HALF_HEIGHT
+        place(top, dac, self.dac_x, 0.0)
+        place(top, res, self.res_x, self.res_y)
+        place(top, hbt, 0.0, self.hbt_y)
+
+        self.dac = {n: [moved(p, self.dac_x, 0.0) for p in v] for n, v in dac_pads.items()}
+        self.res = {n: [moved(p, self.res_x, self.res_y) for p in v] for n, v in res_pads.items()}
+        self.hbt = {n: [moved(p, 0.0, self.hbt_y) for p in v] for n, v in hbt_pads.items()}
+        self.bottom_hbt = self.hbt_y - hbts.HALF_HEIGHT
+        self.top_edge = self.hbt_y + hbts.HALF_HEIGHT
+
+    def drop(self, x1, x2, y_from, bus, layer="Metal4"):
+        """A Metal4 strap from y_from down onto a Metal3 bus, with Via3 over the overlap."""
+        _, _, y1, _, y2 = bus
+        rect(self.top, layer, x1, y1, x2, y_from)
+        cuts(self.top, "Via3", x1, y1, x2, y2)
+
+    def widen(self, bus, x):
+        """Carry a Metal3 bus sideways to x."""
+        metal, x1, y1, x2, y2 = bus
+        rect(self.top, metal, min(x1, x), y1, max(x2, x), y2)
+
+    def join_emitters(self):
+        # stage 2 emitter plane onto its resistors
+        _, x1, _, x2, y_top = self.hbt["TAP2"][0]
+        self.drop(x1, x2, y_top, self.res["TAP2"][0])
+
+        # replica emitters from both edge straps
+        for pad in self.hbt["EREP"]:
+            _, x1, _, x2, y_top = pad
+            bus = self.res["EREP"][0]
+            self.widen(bus, x2 if x2 > 0 else x1)
+            self.drop(x1, x2, y_top, bus)
+
+        # Qm emitter: its resistor, then on to the south edge as a port
+        _, x1, _, x2, y_top = self.hbt["VQM"][0]
+        bus = self.res["VQM"][0]
+        self.widen(bus, x1)
+        self.drop(x1, x2, y_top, bus)
+        rect(self.top, "Metal4", x1, 0.0, x2, bus[2])
+        self.ports.append(("VQM", "Metal4", x1, 0.0, x2, PORT))
+
+        # stage 1 emitter tap: up the symmetry line to the north edge, facing T1
+        _, _, y1, _, y2 = self.res["ET1"][0]
+        y = (y1 + y2) / 2
+        x_tap = 8.0
+        via(self.top, "Metal3", "TopMetal1", x_tap, y)
+        jog = self.bottom_hbt - GAP_RES / 2
+        rect(self.top, "TopMetal1", x_tap - 0.82, y - 0.82, x_tap + 0.82, jog + 0.82)
+        rect(self.top, "TopMetal1", -0.82, jog - 0.82, x_tap + 0.82, jog + 0.82)
+        rect(self.top, "TopMetal1", -0.82, jog - 0.82, 0.82, self.top_edge)
+        self.ports.append(("ET1", "TopMetal1", -0.82, self.top_edge - PORT, 0.82, self.top_edge))
+
+    def join_set(self):
+        # VSET from Rset down to the DAC and on to the south edge
+        x1, x2 = -41.5, -40.0
+        res_bus = self.res["VSET"][0]
+        dac_bus = self.dac["VSET"][0]
+        self.widen(res_bus, x1)
+        self.widen(dac_bus, x1)
+        self.drop(x1, x2, res_bus[4], res_bus)
+        cuts(self.top, "Via3", x1, dac_bus[2], x2, dac_bus[4])
+        rect(self.top, "Metal4", x1, 0.0, x2, res_bus[4])
+        self.ports.append(("VSET", "Metal4", x1, 0.0, x2, PORT))
+
+        # PG from the DAC bus to the south edge, below the replica's strap
+        x1, x2 = -43.1, -42.1
+        bus = self.dac["PG"][0]
+        self.widen(bus, x1)
+        self.drop(x1, x2, bus[4], bus)
+        rect(self.top, "Metal4", x1, 0.0, x2, bus[4])
+        self.ports.append(("PG", "Metal4", x1, 0.0, x2, PORT))
+
+    def join_supplies(self):
+        # replica collector and bias straps run on to the south edge
+        for net in ("SREP", "VB"):
+            pad = [p for p in self.hbt[net] if p[1] < 0][0]
+            _, x1, _, x2, y_top = pad
+            rect(self.top, "Metal4", x1, 0.0, x2, y_top)
+            self.ports.append((net, "Metal4", x1, 0.0, x2, PORT))
+
+        # VDD: Qm collector strap onto the DAC supply bus
+        _, x1, _, x2, y_top = self.hbt["VDD"][0]
+        bus = self.dac["VDD"][0]
+        self.widen(bus, x1)
+        self.drop(x1, x2, y_top, bus)
+        rect(self.top, "Metal4", x1, 0.0, x2, bus[2])
+        self.ports.append(("VDD", "Metal4", x1, 0.0, x2, PORT))
+
+        # VSS: HBT guard to the right strap, resistor return over the DAC's centre
+        guard = self.hbt["VSS"][0]
+        y = (guard[2] + guard[4]) / 2
+        x1, x2 = 40.0, 41.5
+        for x in (-30.0, 30.0):
+            via(self.top, "Metal1", "Metal3", x, y)
+        rect(self.top, "Metal3", -30.35, y - 0.4, x2, y + 0.4)
+        cuts(self.top, "Via3", x1, y - 0.4, x2, y + 0.4)
+        res_bus = self.res["VSS"][0]
+        dac_bus = self.dac["VSS"][0]
+        self.widen(res_bus, x2)
+        self.widen(dac_bus, x2)
+        rect(self.top, "Metal4", x1, dac_bus[2], x2, y + 0.4)
+        cuts(self.top, "Via3", x1, res_bus[2], x2, res_bus[4])
+        cuts(self.top, "Via3", x1, dac_bus[2], x2, dac_bus[4])
+        self.drop(-6.0, 6.0, res_bus[4], dac_bus)
+        cuts(self.top, "Via3", -6.0, res_bus[2], 6.0, res_bus[4])
+        _, bx1, by1, bx2, by2 = dac_bus
+        self.ports.append(("VSS", "Metal3", bx1, by1, bx1 + PORT, by2))
+
+    def label_ports(self):
+        for net in ("E1P", "E1N", "B1P", "B1N", "C1P", "C1N", "B2P", "B2N", "C2P", "C2N"):
+            self.ports.append((net,) + self.hbt[net][0])
+        for net in ["CODE%d" % i for i in range(6)] + ["HALF"]:
+            self.ports.append((net,) + self.dac[net][0])
+        for net, metal, x1, y1, x2, y2 in self.ports:
+            pin(self.top, metal, net, x1, y1, x2, y2)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+    core = Core()
+    core.ports = []
+    ly, top = core.draw()
+    write(ly, top, out)
+    box = top.bbox()
+    print("wrote %s: core %.1f x %.1f um" % (out, box.width() / 1000, box.height() / 1000))
+
+
+if __name__ == "__main__":
+    main()
