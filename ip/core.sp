@@ -58,26 +58,24 @@ xre2_20 TAP2 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit for each HBT unit
 * Q2 neutralisation
 * Each dummy has its base and emitter on the opposite base, so only its base-collector
 * junction is left between the collector and that base, tracking Cbc of the pair.
-xqdp1 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp2 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp3 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp4 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp5 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp6 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp7 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp8 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp9 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdp10 C2P B2N B2N VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn1 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn2 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn3 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn4 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn5 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn6 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn7 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn8 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn9 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
-xqdn10 C2N B2P B2P VSS npn13G2 Nx=1  ; one dummy per unit of the pair
+* Eight a side for ten units: the drawn array adds about 2.5 fF of cross coupling a side,
+* mostly each dummy's emitter plate beside its own collector strip.
+xqdp1 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp2 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp3 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp4 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp5 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp6 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp7 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdp8 C2P B2N B2N VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn1 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn2 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn3 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn4 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn5 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn6 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn7 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
+xqdn8 C2N B2P B2P VSS npn13G2 Nx=1  ; eight dummies against ten units, with the wiring's cross coupling
 
 * replica
 xqr1 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error

@@ -37,7 +37,7 @@ TRACKS = {
     -4: ["C2P", "SREP", "C2N"],
     -3: ["B2N", "VB", "B2P"],
     -2: ["C2P", "SREP", "C2N"],
-    -1: ["B1", "B2N", "VB", "B2P"],
+    -1: ["B1", "VB", "B2N", "B2P"],
     0: ["C2N", "VDD", "C2P", "C1"],
     1: ["B2P", "VB", "B2N"],
     2: ["C2N", "SREP", "C2P"],
@@ -70,6 +70,10 @@ def kind(r, c):
         return "Q2P" if p_side else "Q2N"
     if (abs(r) == 2 and abs(c) == 2) or (abs(r) == 3 and abs(c) == 4):
         return "QR"
+    # eight neutralisation units a side: each one's emitter plate next to its collector strip
+    # adds cross coupling that two units would otherwise add again
+    if abs(r) == 2 and abs(c) == 4:
+        return "D"
     p_left = (r + (-abs(c))) % 2 == 0
     return "QDP" if p_left == left else "QDN"
 
@@ -284,6 +288,12 @@ class Array:
             box(self.cell, "Metal3", min(x, rise) - 0.4, y - 0.35, max(x, rise) + 0.4, y + 0.35)
             cuts(self.cell, "Via2", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
             via(self.cell, "Metal3", "TopMetal1", rise, y)
+            if net.startswith("B"):
+                # the base rises on TopMetal2, farther from the stage 2 lines
+                place(self.cell, self.top_via, rise, y)
+                box(self.cell, "TopMetal2", rise - 1.0, y - 1.0, rise + 1.0, HALF_HEIGHT)
+                self.pads[net] = [("TopMetal2", rise - 1.0, HALF_HEIGHT - 2.0, rise + 1.0, HALF_HEIGHT)]
+                continue
             box(self.cell, "TopMetal1", rise - 0.82, y - 0.82, rise + 0.82, HALF_HEIGHT)
             self.pads[net] = [("TopMetal1", rise - 0.82, HALF_HEIGHT - 2.0, rise + 0.82, HALF_HEIGHT)]
         for net, c in (("E1P", -1), ("E1N", 1)):
