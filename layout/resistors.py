@@ -3,19 +3,19 @@ import math
 
 import kit
 
-# Slot plan, bottom row first: 1 stage 1, 2 stage 2, R replica, M Qm, S1 and S2
+# Slot plan, bottom row first: 2 stage 2, R replica, E stage 1, M Qm, S1 and S2
 # Rset, D dummy. Every group is point-symmetric about row 1, column 6, so the
 # centroids of the replica, stage 2, stage 1, Qm and the Rset pair all lie at
 # (CENTRE_X, CENTRE_Y), which is (39.42, 18.82) um in the cell.
 PLAN = [
-    "D 2 2 2 2 R S2 R 2 2 2 2 D",
-    "D 2 2 R R 1 M 1 R R 2 2 D",
-    "D 2 2 2 2 R S1 R 2 2 2 2 D",
+    "D R R 2 2 2 S2 2 2 2 R R D",
+    "D E 2 2 2 2 M 2 2 2 2 E D",
+    "D R R 2 2 2 S1 2 2 2 R R D",
 ]
 
-# group: (length um, net at the top head, net at the bottom head)
+# group: (length um, net at the outer head, net at the VSS side)
 GROUPS = {
-    "1": (6.19, "ET1", "VSS"),
+    "E": (6.19, "ET1", "VSS"),
     "2": (6.28, "TAP2", "VSS"),
     "R": (6.25, "EREP", "VSS"),
     "M": (6.28, "VQM", "VSS"),
@@ -24,6 +24,11 @@ GROUPS = {
     "D": (6.28, "VSS", "VSS"),
 }
 
+# Row 1 is wired upside down: its net heads face those of row 0 across the
+# lower gap, and its VSS heads share one rail with row 2 in the upper gap. No
+# stage 2 head then lies beside a VSS rail.
+NET_AT_TOP = [True, False, True]
+
 WIDTH = 5.0
 # Keep the SalBlocks of neighbours 0.42 um apart. Merged blocks fail Sal.d
 # wherever two bodies of unequal length meet.
@@ -31,9 +36,6 @@ PITCH_X = 5.82
 X0 = 2.0
 LENGTH = 6.28
 ROW_GAP = 2.4
-# Widen the 0.3 um top head so it takes two rows of Via1 and carries its
-# 0.5 mA sideways at about 0.5 mA/um.
-HEAD_EXTRA = 0.47
 CENTRE_Y0 = 10.14
 PITCH_Y = LENGTH + ROW_GAP
 COLUMNS = 13
@@ -43,15 +45,27 @@ CELL_W = X0 + (COLUMNS - 1) * PITCH_X + WIDTH + X0
 CENTRE_X = X0 + 6 * PITCH_X + WIDTH / 2
 CENTRE_Y = CENTRE_Y0 + PITCH_Y
 
+# Stage 2 heads are widened into the gap to carry the row's current sideways.
+HEAD_EXTRA = 0.4
+# row 2 stage 2 heads, widened for their stacks
+TOP_EXTRA = 0.35
+# stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
+RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
-STRIP = [(0.05, 1.05), (1.35, 2.35), (3.75, 4.75)]
-VSS_PAD = (2.65, 3.45)
-VSS_STRAP = (2.05, 4.05)
+EREP_STRIP = {1: (0.2, 1.2), 2: (3.8, 4.8)}
+ET1_STRIP = (3.8, 4.4)
+CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
+CENTRE_STRAP = (2.4, 4.8)
+DUMMY_STRAP = (1.5, 3.5)
 
 VSS_BUS_H = 6.0
-BUS_SPACE = 0.6
-# top buses, bottom to top: (net, height um)
-BUSES = [("TAP2", 4.0), ("EREP", 2.0), ("ET1", 1.5), ("VQM", 1.0), ("VSET", 1.0)]
+TAP2_GAP = 0.8
+# top buses, bottom to top: (net, height um, space below um)
+BUSES = [("TAP2", 1.2, None), ("VSET", 0.6, 2.0), ("EREP", 1.5, 0.6),
+         ("VQM", 0.6, 0.6), ("ET1", 1.0, 0.6)]
+# Widen TAP2 over the middle, where the 10 mA of both halves meets the core's
+# drop, by reaching down over the top of row 2.
+PATCH_DEPTH = 1.2
 
 CUT = 0.19
 CUT_SPACE = 0.29     # array spacing (V1.b1, V2.b1) used everywhere
@@ -82,13 +96,14 @@ def cuts(cell, layer_name, x1, y1, x2, y2):
             kit.rect(cell, layer_name, x, y, x + CUT, y + CUT)
 
 
-def stack(cell, x1, y1, x2, y2):
-    """Join Metal1 to Metal3 through one box."""
+def stack(cell, x1, y1, x2, y2, top="Metal3"):
+    """Join Metal1 to Metal2 or Metal3 through one box."""
     kit.rect(cell, "Metal1", x1, y1, x2, y2)
     cuts(cell, "Via1", x1, y1, x2, y2)
     kit.rect(cell, "Metal2", x1, y1, x2, y2)
-    cuts(cell, "Via2", x1, y1, x2, y2)
-    kit.rect(cell, "Metal3", x1, y1, x2, y2)
+    if top == "Metal3":
+        cuts(cell, "Via2", x1, y1, x2, y2)
+        kit.rect(cell, "Metal3", x1, y1, x2, y2)
 
 
 def body_left(column):
@@ -100,105 +115,237 @@ def row_centre(row):
 
 
 def heads(row, length):
-    """Bottom and widened top head Metal1 (y1, y2) of a body centred on its row."""
+    """Bottom and top head Metal1 (y1, y2) of a body centred on its row."""
     bottom = snap(row_centre(row) - length / 2)
     top = snap(bottom + length)
-    return (bottom - 0.43, bottom - 0.13), (top + 0.13, top + 0.43 + HEAD_EXTRA)
+    return (bottom - 0.43, bottom - 0.13), (top + 0.13, top + 0.43)
+
+
+class Array:
+    def __init__(self, ly):
+        self.ly = ly
+        self.cell = ly.create_cell("resistors")
+        self.slots = [row.split() for row in PLAN]
+
+    def group(self, row, column):
+        return self.slots[row][column]
+
+    def net_head(self, row, column):
+        """Metal1 (y1, y2) of the head that carries the unit's own net."""
+        bottom, top = heads(row, GROUPS[self.group(row, column)][0])
+        return top if NET_AT_TOP[row] else bottom
+
+    def vss_head(self, row, column):
+        bottom, top = heads(row, GROUPS[self.group(row, column)][0])
+        return bottom if NET_AT_TOP[row] else top
+
+    def rect(self, layer_name, x1, y1, x2, y2, mirror=False):
+        """A box, or with mirror its image across the array's vertical axis."""
+        if mirror:
+            x1, x2 = CELL_W - x2, CELL_W - x1
+        kit.rect(self.cell, layer_name, x1, y1, x2, y2)
+
+    def strip(self, x1, x2, y1, y2):
+        """A Metal2 strip that passes under the TAP2 bus on Metal1."""
+        tap2 = self.bus_y["TAP2"]
+        low = (self.head_top + 0.2, self.head_top + 0.51)
+        high = (tap2[1] + 0.14, tap2[1] + 0.45)
+        kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
+        kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
+        kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
+        for box in (low, high):
+            cuts(self.cell, "Via1", x1, box[0], x2, box[1])
+
+    def draw(self):
+        self.place_bodies()
+        self.draw_buses()
+        self.draw_vss()
+        self.draw_stage2()
+        for mirror in (False, True):
+            self.draw_edge_groups(mirror)
+        self.draw_centre()
+        return self.cell, self.pads()
+
+    def place_bodies(self):
+        variants = {}
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                length = GROUPS[self.group(row, column)][0]
+                if length not in variants:
+                    variants[length] = kit.pcell(self.ly, "rppd", w="%gu" % WIDTH, l="%gu" % length, b="0")
+                kit.place(self.cell, variants[length], body_left(column), snap(row_centre(row) - length / 2))
+
+    def draw_buses(self):
+        self.head_top = max(heads(2, length)[1][1] for length, _, _ in GROUPS.values())
+        self.bus_y = {}
+        y = self.head_top + TOP_EXTRA + TAP2_GAP
+        for net, height, space in BUSES:
+            if space is not None:
+                y += space
+            self.bus_y[net] = (snap(y), snap(y + height))
+            y += height
+        for y1, y2 in self.bus_y.values():
+            kit.rect(self.cell, "Metal3", 0, y1, CELL_W, y2)
+
+    def draw_vss(self):
+        cell = self.cell
+
+        # bottom band and bus, tied to row 0's VSS heads
+        self.band_top = row_centre(0) - LENGTH / 2 - 0.13
+        kit.rect(cell, "Metal1", 0, 0, CELL_W, self.band_top)
+        kit.rect(cell, "Metal2", 0, 0, CELL_W, VSS_BUS_H)
+        kit.rect(cell, "Metal3", 0, 0, CELL_W, VSS_BUS_H)
+        for column in range(COLUMNS):
+            x = body_left(column)
+            cuts(cell, "Via1", x + 2.05, 0.3, x + 4.05, VSS_BUS_H - 0.3)
+            cuts(cell, "Via2", x + 2.05, 0.3, x + 4.05, VSS_BUS_H - 0.3)
+
+        # tie the substrate along the bottom and both sides
+        guard_bottom = kit.pcell(self.ly, "ptap1", w="%gu" % snap(CELL_W - 0.6), l="1u")
+        kit.place(cell, guard_bottom, 0.3, 0.5)
+        guard_top = snap(row_centre(2) + LENGTH / 2)
+        guard_side = kit.pcell(self.ly, "ptap1", w="1u", l="%gu" % snap(guard_top - 2.0))
+        kit.place(cell, guard_side, 0.3, 2.0)
+        kit.place(cell, guard_side, CELL_W - 1.3, 2.0)
+
+        # shared rail of rows 1 and 2, clear of Rset's SETMID head
+        self.rail = (min(self.vss_head(1, c)[0] for c in range(COLUMNS)),
+                     max(self.vss_head(2, c)[1] for c in range(COLUMNS)))
+        setmid = heads(2, GROUPS["S1"][0])[0]
+        left, right = body_left(6) - 0.2, body_left(6) + WIDTH + 0.2
+        kit.rect(cell, "Metal1", 0, self.rail[0], left, self.rail[1])
+        kit.rect(cell, "Metal1", right, self.rail[0], CELL_W, self.rail[1])
+        self.rail_low = (self.rail[0], setmid[0] - 0.25)
+        kit.rect(cell, "Metal1", left, self.rail_low[0], right, self.rail_low[1])
+
+        # dummy columns: every head onto a strap down to the bus
+        for mirror in (False, True):
+            x = body_left(0)
+            strap = (x + DUMMY_STRAP[0], x + DUMMY_STRAP[1])
+            lower = (self.net_head(0, 0)[0], self.net_head(1, 0)[1])
+            top_head = self.net_head(2, 0)
+            self.rect("Metal1", x + 0.02, lower[0], x + WIDTH - 0.02, lower[1], mirror)
+            self.rect("Metal3", strap[0], 0, strap[1], top_head[1], mirror)
+            for y1, y2 in (lower, self.rail, top_head):
+                x1, x2 = (CELL_W - strap[1], CELL_W - strap[0]) if mirror else strap
+                stack(cell, x1, y1, x2, y2)
+
+    def draw_stage2(self):
+        cell = self.cell
+        tap2 = self.bus_y["TAP2"]
+        for mirror in (False, True):
+            # widen the heads of the lower gap and join them across the column gaps
+            for row in (0, 1):
+                columns = [c for c in range(6) if self.group(row, c) == "2"]
+                y1, y2 = self.net_head(row, columns[0])
+                if NET_AT_TOP[row]:
+                    outer = (y2, y2 + HEAD_EXTRA)
+                else:
+                    outer = (y1 - HEAD_EXTRA, y1)
+                left = body_left(columns[0]) + 0.02
+                right = body_left(columns[-1]) + WIDTH - 0.02
+                self.rect("Metal1", left, min(y1, outer[0]), right, max(y2, outer[1]), mirror)
+                # Double the joined heads on Metal2 over the widened part only, where
+                # no other strip crosses. Over the head it would add fringe to the bodies.
+                self.rect("Metal2", body_left(3) + 0.02, outer[0], right, outer[1], mirror)
+                for column in columns:
+                    if column < 3:
+                        continue
+                    x = body_left(column)
+                    x1, x2 = (x + 0.3, x + WIDTH - 0.3)
+                    if mirror:
+                        x1, x2 = CELL_W - x2, CELL_W - x1
+                    cuts(cell, "Via1", x1, outer[0], x2, outer[1])
+                x1, x2 = body_left(5) + RISER[0], body_left(5) + RISER[1]
+                if mirror:
+                    x1, x2 = CELL_W - x2, CELL_W - x1
+                cuts(cell, "Via2", x1, outer[0], x2, outer[1])
+
+            # riser from the lower gap to the bus
+            x = body_left(5)
+            low = self.net_head(0, 5)[1]
+            self.rect("Metal3", x + RISER[0], low, x + RISER[1], tap2[0], mirror)
+
+            # row 2 heads straight up into the bus, stacked on the widened part
+            for column in (3, 4, 5):
+                x = body_left(column)
+                y1 = self.net_head(2, column)[1]
+                y2 = y1 + TOP_EXTRA
+                x1, x2 = x + 0.3, x + WIDTH - 0.3
+                if mirror:
+                    x1, x2 = CELL_W - x2, CELL_W - x1
+                kit.rect(cell, "Metal1", x1 - 0.28, y1 - 0.3, x2 + 0.28, y2)
+                stack(cell, x1, y1, x2, y2)
+                kit.rect(cell, "Metal3", x1, y1, x2, tap2[0])
+
+        # middle patch towards the core's drop
+        kit.rect(cell, "Metal3", body_left(5) + RISER[0], self.net_head(2, 5)[1] - PATCH_DEPTH,
+                 CELL_W - body_left(5) - RISER[0], tap2[0])
+
+    def draw_edge_groups(self, mirror):
+        cell = self.cell
+        erep = self.bus_y["EREP"]
+        et1 = self.bus_y["ET1"]
+
+        # replica: a strip from each row 0 head through the row 2 head to the bus
+        for column in (1, 2):
+            x = body_left(column)
+            x1, x2 = x + EREP_STRIP[column][0], x + EREP_STRIP[column][1]
+            low = self.net_head(0, column)
+            high = self.net_head(2, column)
+            if mirror:
+                x1, x2 = CELL_W - x2, CELL_W - x1
+            self.strip(x1, x2, low[0], erep[1])
+            cuts(cell, "Via1", x1, low[0], x2, low[1])
+            cuts(cell, "Via1", x1, high[0], x2, high[1])
+            cuts(cell, "Via2", x1, erep[0], x2, erep[1])
+
+        # stage 1 tap
+        x = body_left(1)
+        x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
+        head = self.net_head(1, 1)
+        if mirror:
+            x1, x2 = CELL_W - x2, CELL_W - x1
+        self.strip(x1, x2, head[0], et1[1])
+        cuts(cell, "Via1", x1, head[0], x2, head[1])
+        cuts(cell, "Via2", x1, et1[0], x2, et1[1])
+
+    def draw_centre(self):
+        cell = self.cell
+        x = body_left(6)
+
+        # Rset: SETMID from S2 up to S1, VSET from S1 to its bus
+        x1, x2 = x + CENTRE_STRIPS["SETMID"][0], x + CENTRE_STRIPS["SETMID"][1]
+        low = self.net_head(0, 6)
+        high = heads(2, GROUPS["S1"][0])[0]
+        kit.rect(cell, "Metal2", x1, low[0], x2, high[1])
+        cuts(cell, "Via1", x1, low[0], x2, low[1])
+        cuts(cell, "Via1", x1, high[0], x2, high[1])
+        x1, x2 = x + CENTRE_STRIPS["VSET"][0], x + CENTRE_STRIPS["VSET"][1]
+        head = self.net_head(2, 6)
+        bus = self.bus_y["VSET"]
+        kit.rect(cell, "Metal2", x1, head[0], x2, bus[1])
+        cuts(cell, "Via1", x1, head[0], x2, head[1])
+        cuts(cell, "Via2", x1, bus[0], x2, bus[1])
+
+        # Qm from its head in the lower gap to its bus
+        x1, x2 = x + CENTRE_STRIPS["VQM"][0], x + CENTRE_STRIPS["VQM"][1]
+        head = self.net_head(1, 6)
+        bus = self.bus_y["VQM"]
+        kit.rect(cell, "Metal2", x1, head[0], x2, bus[1])
+        cuts(cell, "Via1", x1, head[0], x2, head[1])
+        cuts(cell, "Via2", x1, bus[0], x2, bus[1])
+
+        # VSS strap from the rail down to the bus
+        x1, x2 = x + CENTRE_STRAP[0], x + CENTRE_STRAP[1]
+        kit.rect(cell, "Metal3", x1, 0, x2, self.rail_low[1])
+        stack(cell, x1 + 0.2, self.rail_low[0], x2, self.rail_low[1])
+
+    def pads(self):
+        pads = {net: [("Metal3", 0.0, y1, CELL_W, y2)] for net, (y1, y2) in self.bus_y.items()}
+        pads["VSS"] = [("Metal3", 0.0, 0.0, CELL_W, VSS_BUS_H), ("Metal1", 0.0, 0.0, CELL_W, self.band_top)]
+        return pads
 
 
 def draw_resistors(ly):
-    cell = ly.create_cell("resistors")
-    variants = {}
-    slots = [row.split() for row in PLAN]
-
-    # stack the top buses
-    strap_top = heads(2, LENGTH)[1][1] + 0.05
-    bus_y = {}
-    y = strap_top + BUS_SPACE
-    for net, height in BUSES:
-        bus_y[net] = (y, y + height)
-        y += height + BUS_SPACE
-
-    # place the bodies, centred on their rows
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            length = GROUPS[slots[row][column]][0]
-            if length not in variants:
-                variants[length] = kit.pcell(ly, "rppd", w="%gu" % WIDTH, l="%gu" % length, b="0")
-            kit.place(cell, variants[length], body_left(column), snap(row_centre(row) - length / 2))
-
-    # draw the VSS band and bus
-    band_top = row_centre(0) - LENGTH / 2 - 0.13
-    kit.rect(cell, "Metal1", 0, 0, CELL_W, band_top)
-    kit.rect(cell, "Metal2", 0, 0, CELL_W, VSS_BUS_H)
-    kit.rect(cell, "Metal3", 0, 0, CELL_W, VSS_BUS_H)
-    for column in range(COLUMNS):
-        x = body_left(column)
-        cuts(cell, "Via1", x + VSS_STRAP[0], 0.3, x + VSS_STRAP[1], VSS_BUS_H - 0.3)
-        cuts(cell, "Via2", x + VSS_STRAP[0], 0.3, x + VSS_STRAP[1], VSS_BUS_H - 0.3)
-
-    # tie the substrate along the bottom and both sides
-    guard_bottom = kit.pcell(ly, "ptap1", w="%gu" % snap(CELL_W - 0.6), l="1u")
-    kit.place(cell, guard_bottom, 0.3, 0.5)
-    guard_top = snap(strap_top - 0.5)
-    guard_side = kit.pcell(ly, "ptap1", w="1u", l="%gu" % snap(guard_top - 2.0))
-    kit.place(cell, guard_side, 0.3, 2.0)
-    kit.place(cell, guard_side, CELL_W - 1.3, 2.0)
-
-    # join the bottom heads of rows 1 and 2 to VSS rails, cut under Rset's SETMID head
-    for row in (1, 2):
-        rail_top = row_centre(row) - LENGTH / 2 - 0.13
-        rail_bottom = rail_top - 1.1
-        breaks = [column for column in range(COLUMNS) if GROUPS[slots[row][column]][2] != "VSS"]
-        edges = [0.0]
-        for column in breaks:
-            edges += [body_left(column) - 0.2, body_left(column) + WIDTH + 0.2]
-        edges.append(CELL_W)
-        for left, right in zip(edges[0::2], edges[1::2]):
-            kit.rect(cell, "Metal1", left, rail_bottom, right, rail_top)
-        for column in range(COLUMNS):
-            if column in breaks:
-                continue
-            x = body_left(column)
-            stack(cell, x + VSS_PAD[0], rail_bottom + 0.05, x + VSS_PAD[1], rail_bottom + 0.85)
-
-    # strap VSS down every column
-    for column in range(COLUMNS):
-        x = body_left(column)
-        kit.rect(cell, "Metal3", x + VSS_STRAP[0], 0, x + VSS_STRAP[1], strap_top)
-
-    # draw the top buses
-    for net, (y1, y2) in bus_y.items():
-        kit.rect(cell, "Metal3", 0, y1, CELL_W, y2)
-
-    # take each top head to its bus, dummies to the strap, SETMID to its strip
-    strip_bottom = row_centre(0) - LENGTH / 2 - 0.43
-    for column in range(COLUMNS):
-        x = body_left(column)
-        for row in range(ROWS):
-            length, top_net, _ = GROUPS[slots[row][column]]
-            _, (head_bottom, head_top) = heads(row, length)
-            left, right = x + STRIP[row][0], x + STRIP[row][1]
-            kit.rect(cell, "Metal1", x + 0.02, head_bottom, x + WIDTH - 0.02, head_top)
-            if top_net == "VSS":
-                stack(cell, x + VSS_PAD[0], head_bottom, x + VSS_PAD[1], head_top)
-            elif top_net == "SETMID":
-                kit.rect(cell, "Metal2", left, strip_bottom, right, strap_top)
-                cuts(cell, "Via1", left, head_bottom, right, head_top)
-            else:
-                kit.rect(cell, "Metal2", left, strip_bottom, right, bus_y[top_net][1])
-                cuts(cell, "Via1", left, head_bottom, right, head_top)
-                cuts(cell, "Via2", left, bus_y[top_net][0], right, bus_y[top_net][1])
-
-        # drop the SETMID strip onto the bottom head above it
-        setmid_rows = [row for row in range(ROWS) if GROUPS[slots[row][column]][1] == "SETMID"]
-        for row in range(ROWS):
-            length, _, bottom_net = GROUPS[slots[row][column]]
-            if bottom_net == "SETMID":
-                (head_bottom, head_top), _ = heads(row, length)
-                strip = STRIP[setmid_rows[0]]
-                cuts(cell, "Via1", x + strip[0], head_bottom, x + strip[1], head_top)
-
-    pads = {net: [("Metal3", 0.0, y1, CELL_W, y2)] for net, (y1, y2) in bus_y.items()}
-    pads["VSS"] = [("Metal3", 0.0, 0.0, CELL_W, VSS_BUS_H), ("Metal1", 0.0, 0.0, CELL_W, band_top)]
-    return cell, pads
+    return Array(ly).draw()
