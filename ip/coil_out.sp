@@ -1,5 +1,5 @@
 * Output coil
-.subckt coil_out P N TAP VSS l=16.43p kh=0.3 q=12 csub=5f lf=20p
+.subckt coil_out P N TAP VSS l=13.38p kh=0.3 q=12 csub=5f lf=20p
 .param rl='6.2832*61e9*l*(1+kh)/q' rlf='6.2832*61e9*lf/q'
 
 * feeds from the core's ports

@@ -21,9 +21,10 @@ xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 xt2 C1P C1N PT2 B2P B2N ST2 VSS xfmr_inter
 xrpt2 PT2 VCC1 VSS rsil w=10u l=17.3u  ; 13 ohm, damps common mode at 13 mV drop, 29 contacts carry 8.7 mA
 xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.7 mV of base current drop
-xcst2 ST2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
-xrsh B2P B2N VSS rppd w=1u l=3.14u  ; 877 ohm, with T2's loose coupling keeps the gain flat at every corner
-xcs2 B2P B2N cap_cmim w=2.05u l=2.05u  ; 6.6 fF fixed share of the interstage tank
+xrdst2 ST2 SD2 VSS rsil w=2u l=3u  ; 15 ohm, damps stage 2's common mode near 73 GHz, where TAP2's wiring shorts the emitter resistors
+xcst2 SD2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
+xrsh B2P B2N VSS rppd w=1u l=4.92u  ; 1.33 kohm, with T2's loose coupling keeps the gain flat at every corner
+xcs2 B2P B2N cap_cmim w=2.15u l=2.15u  ; 7.3 fF fixed share of the interstage tank
 
 * output coil
 xlo OUTP OUTN TO VSS coil_out

@@ -1,5 +1,5 @@
 * T1 gm-boost transformer
-.subckt xfmr_boost EP EN ETAP BP BN BTAP VSS le=89.5p lb=112.7p kh=0.3 km=0.797 kx=0.2391 q=12 csub=6f
+.subckt xfmr_boost EP EN ETAP BP BN BTAP VSS le=82.2p lb=103.6p kh=0.3 km=0.796 kx=0.2388 q=12 csub=6f
 + lfe=55p lfb=55p
 .param rle='6.2832*61e9*le*(1+kh)/q' rlb='6.2832*61e9*lb*(1+kh)/q'
 .param rlfe='6.2832*61e9*lfe/q' rlfb='6.2832*61e9*lfb/q'

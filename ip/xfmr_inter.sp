@@ -1,5 +1,5 @@
 * T2 interstage transformer
-.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=244.2p ls=30.3p kh=0.3 km=0.392 kx=0.1176 q=12 csub=6f
+.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=258.2p ls=22p kh=0.3 km=0.446 kx=0.1338 q=12 csub=6f
 + lfp=45p lfs=20p
 .param rlp='6.2832*61e9*lp*(1+kh)/q' rls='6.2832*61e9*ls*(1+kh)/q'
 .param rlfp='6.2832*61e9*lfp/q' rlfs='6.2832*61e9*lfs/q'

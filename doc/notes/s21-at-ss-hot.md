@@ -58,3 +58,60 @@ These figures come from the schematic, from `signoff sim signoff/ditvlna.toml sp
 The noise figure at ss_hot stays above the 5 dB aim of the architecture's Budgets, though inside the specification's 7 dB.
 
 In the scratch testbench of the search (trim code fixed at each corner's bench value), 10 pH more in each Q2 feed (30 pH) lowered S21 at ss_hot by 0.4 dB and common-mode mu at ff_cold to 1.14, and 30 fF in place of 22 fF on B2 and C2 lowered it by 0.4 dB. The drawn core must keep its Q2 routes near the floor plan, and the blocks are to be tuned again on the extraction.
+
+## Retune on the extracted core
+
+### Cause
+
+The drawn core carries more capacitance than the floor plan gave it, and it places some of it where the estimates had none. Its extraction puts about 49 fF on each B2 and C2 net (8 to 9 fF of it between the two phases), 52 fF on ET1 and about 95 fF from the stage 2 emitter node TAP2 to VSS, which is the wiring of the resistor array. With the blocks of attempt 7 the gain peaked at 69 to 74 GHz, and two stability rows failed at ff_cold. These figures come from the extracted core, from `signoff sim signoff/ditvlna.toml sparam noise --corner tt,ss_hot,ss_cold,ff_cold` at the four corners:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21 at 61 GHz (dB) | 16.30 | 12.54 | 15.03 | 19.16 |
+| Lowest S21, 58 to 64 GHz (dB) | 16.19 | 12.37 | 14.83 | 19.14 |
+| Ripple (dB) | 0.53 | 0.54 | 0.67 | 0.32 |
+| S11 (dB) | -11.0 | -13.3 | -10.9 | -9.83 |
+| K, lowest (at GHz) | 5.47 (73) | 24.9 | 13.1 | 0.35 (74.5) |
+| Common-mode mu, lowest (at GHz) | 0.79 (73) | 1.14 (75) | 0.95 (72) | 0.19 (73) |
+| NF (dB) | 4.67 | 6.08 | 4.93 | 3.79 |
+
+TAP2's capacitance shorts stage 2's common-mode degeneration near 73 GHz. For common mode the cross-coupled neutralisation units act as extra collector-base capacitance instead of cancelling it, and T2's secondary tap is held at AC ground by its 2 pF bypass, so nothing damps stage 2's common-mode loop there.
+
+### Attempts
+
+Each attempt ran a scratch copy of the `sparam` and `noise` decks on the extracted core, with the trim code fixed at each corner's bench value (39, 38, 35, 46). Every figure in this table is from the extracted core.
+
+| Attempt | What was changed | Figures | Result |
+|---|---|---|---|
+| 8a | a resistor of 11, 22 or 39 ohm in series with T2's secondary-tap bypass | common-mode mu at ff_cold 1.31 in each case, lowest at 1 GHz, where it describes the DC blocks, and K at ff_cold still 0.39 | common mode fixed, kept at 15 ohm |
+| 8b | 22 ohm in series with T1's base-tap bypass | common-mode mu at ff_cold 0.42 | dropped |
+| 8c | 5.0 ohm instead of 3.4 ohm from the output-coil tap to VCC2 | common-mode mu at ff_cold 0.51, 16 mV more drop | dropped |
+| 8d | 0.6 pF from T2's primary tap or the output-coil tap to VSS, with or without a series resistor | common-mode mu at ff_cold -0.35 to 0.08 | dropped |
+| 8e | T2's primary halves 20 % larger | K at ff_cold 4.72, but ripple 1.60 dB and S11 -7.94 dB there | shows the direction for the search |
+| 9 | with the 15 ohm resistor in place, a Nelder-Mead search (160 runs at the four corners) over T1's windings and coupling, T2's windings and coupling, the output coil, the interstage shunt and the fixed interstage capacitor, which maximised the lowest S21 at ss_hot with K under 2, mu under 1.25, abs(Delta) over 0.95, S11 over -11.5 dB, S21 under 13 dB at ss_hot, ripple over 1.1 dB and NF over 5.8 dB as penalties | S21 at 61 GHz 18.03, 14.17 and 20.99 dB at tt, ss_hot and ff_cold, ripple 1.06 dB and K 5.73 at ff_cold, NF 5.94 dB at ss_hot | every row met, but the gain fell by 0.56 dB across the band at ss_hot |
+| 10 | the search restarted from attempt 9 (125 runs), with a penalty on the difference between S21 at 58 and 64 GHz at ss_hot beyond 0.15 dB | see the table below | every row met with margin, committed |
+
+Attempt 10 lowered T1's emitter winding from 89.5 to 82.2 pH and its base winding from 112.7 to 103.6 pH at a coupling of 0.796, enlarged T2's primary from 244.2 to 258.2 pH and shrank its secondary from 30.3 to 22.0 pH at a coupling of 0.446, shrank the output coil from 16.43 to 13.38 pH, raised the interstage shunt from 877 ohm to 1.33 kohm and the fixed interstage capacitor from 6.6 to 7.3 fF. The 15 ohm resistor (`xrdst2`) sits between T2's secondary tap and its bypass, so it carries no DC current and VB, the taps and the trim codes are unchanged.
+
+### Fix
+
+These figures come from the extracted core, from `signoff sim signoff/ditvlna.toml sparam noise --corner tt,ss_hot,ss_cold,ff_cold` with the committed values:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Trim code | 39 | 38 | 35 | 46 |
+| S21 at 58 / 61 / 64 GHz (dB) | 18.52 / 18.18 / 18.24 | 14.47 / 14.36 / 14.41 | 16.97 / 16.82 / 16.94 | 21.93 / 21.15 / 21.03 |
+| Lowest S21, 58 to 64 GHz (dB) | 18.16 | 14.36 | 16.82 | 21.01 |
+| Ripple (dB) | 0.36 | 0.11 | 0.15 | 0.92 |
+| NF (dB) | 4.54 | 5.88 | 4.81 | 3.68 |
+| S11 (dB) | -13.3 | -16.6 | -13.4 | -11.5 |
+| K, lowest | 21.4 | 46.3 | 33.6 | 5.07 |
+| abs(Delta), highest | 0.936 | 0.932 | 0.932 | 0.939 |
+| Common-mode mu, lowest | 1.38 | 1.51 | 1.39 | 1.31 |
+| CMRR at 61 GHz (dB) | 44.3 | 44.5 | 43.9 | 43.4 |
+
+Common-mode mu is now lowest at 1 to 1.5 GHz, behind the DC blocks. Above 20 GHz it is at least 1.34 (ff_cold). At ss_hot the gain stays within 1.5 dB of its 61 GHz value from 48 to 74 GHz, with a broad maximum of 15.4 dB near 52 GHz, so the band sits on a flat part of the response. The noise figure at ss_hot meets the 6 dB aim of this retune but stays above the 5 dB aim of the architecture's Budgets.
+
+In the scratch testbench (extracted core, trim codes fixed), the committed blocks without `xrdst2` give a common-mode mu of 0.84 at 75 GHz at ff_cold, so the resistor and not the retune carries the common-mode margin. With TAP2's capacitance to VSS and to the replica emitter cut to 0.3 of the extracted values, as a redrawn resistor array might give, CMRR rises by up to 1.7 dB and no other figure moves by more than 0.01. With 3 fF more at each end of T1's windings, S11 at ff_cold rises to -10.7 dB, and with 3 fF more at each end of T2's windings the ripple stays at most 0.50 dB and K at ff_cold rises to 11.9.
+
+On the extracted core at tt, `signoff sim signoff/ditvlna.toml dac --corner tt` gives the same figures before and after the retune (a phase margin of 80.3 degrees, 0.67 mV of VB error, 165.7 mV of headroom and 134 ns of settling), and `signoff sim signoff/core.toml core --corner tt` gives -40.1 dB of Q2 reverse isolation. `signoff sim signoff/ditvlna.toml top --corner tt --samples 0` trims to code 39 with a stage current error of 0.27 % (stage 1, whose T1 winding resistance counts in its degeneration), draws 24.5 mW and gives 18.04 dB of transient gain at 61 GHz. `top` was run at tt alone, and not before the retune.
