@@ -126,17 +126,17 @@ R14 to R23 came from a review of the first circuit as it landed and of the plan 
      - The extraction holds capacitance only. With P and N in mirror halves, Q2's emitter groups would sit 7 to 13 um from the virtual ground (3.5 to 7 pH a side), which loads the interstage by 105 to 190 ohm against its 474 ohm shunt, and a C1 route across the array adds about 45 pH to T2's primary half.
      - serious
      - Q2's P and N units are interleaved on a shared emitter plane with Q1 at the centre, and each lumped block carries the estimated inductance of its feed from the core.
-     - Rows ``s21``, ``gain_ripple`` and ``s11`` with the feed inductances in place, on the extracted core once it is drawn.
+     - Rows ``s21``, ``gain_ripple`` and ``s11`` with the feed inductances in place, on the extracted core. The drawn routes agree with the feed estimates (design note "Core layout").
    * - R21
      - With Q1 at the T1 edge, about three rows from the replica's centroid, Q2's 10 mW would leave it about 0.4 K cooler, about 0.3 % of current after degeneration, which simulation cannot show.
      - medium
      - Q1 and Qm sit at the centre of the Q2 block and the replica is placed symmetric about the same centre.
-     - The core layout and its picture, once drawn.
+     - ``layout/hbts.py`` and the layout picture in the README, which gives the centroids: Q2's two phases, the replica and the Q1 pair share the array's centre.
    * - R22
      - After the trim each stage carries the replica's unit current times Re of the replica over Re of the stage, so matching rests on those resistors, not on Rset, which only sets the DAC's range.
      - minor
      - Each group's emitter resistors are placed common-centroid with the replica's.
-     - Row ``stage_current_mismatch`` on the extracted core, once drawn.
+     - ``layout/resistors.py`` (every group common-centroid on one point) and row ``stage_current_mismatch`` on the extracted core.
    * - R23
      - The kit's ``cparasitic`` scales by 1.1 at cap wcs and the extraction's capacitors do not, so at ss_hot the extraction carries 0.8 to 1.6 fF less than the tuned estimates.
      - minor
