@@ -5,6 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/ditvlna.toml
 TOOLS := ngspice verilator signoff iverilog patch
 PYTHON_MODULES := numpy skrf scipy pytest
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot clean
 
@@ -26,6 +27,7 @@ check-env:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: no ihp-sg13g2 models under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 	@for module in $(PYTHON_MODULES); do $(PYTHON) -c "import $$module" 2>/dev/null || { echo "error: Python module $$module is missing (run make setup)"; exit 1; }; done
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
 
 # Whole circuit at the typical corner
 main: setup all
@@ -67,8 +69,7 @@ CROSSINGS_JOBS ?= $(shell nproc)
 crossings: setup all
 	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)
 
-# Drawn core, with the klayout module of the kit's Python
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# Drawn core
 
 layout: build/layout/core.gds
 

@@ -140,5 +140,5 @@ R14 to R23 came from a review of the first circuit as it landed and of the plan 
    * - R23
      - The kit's ``cparasitic`` scales by 1.1 at cap wcs and the extraction's capacitors do not, so at ss_hot the extraction carries 0.8 to 1.6 fF less than the tuned estimates.
      - minor
-     - The lumped blocks are tuned again on the extraction once the core is drawn.
+     - The lumped blocks were tuned again on the extraction, and a 15 ohm resistor behind T2's secondary-tap bypass damps stage 2's common mode (design note "S21 at ss_hot", section "Retune on the extracted core").
      - Rows ``s21`` and ``gain_ripple`` on the extracted core.

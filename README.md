@@ -22,36 +22,36 @@ Every unit group drops the same D = 170 mV across kit resistors in its emitter p
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). Every RF node carries its estimated wire load from a floor plan of the core, and each lumped block carries the inductance of its feed (design note "RF wire loads and feed inductance").
+Every figure below comes from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. The core is drawn and extracted (capacitance only), and the other blocks are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). The lumped blocks carry the inductance of their feeds from the core's ports (design note "RF wire loads and feed inductance") and were tuned on the extraction (design note "S21 at ss_hot").
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 58 GHz (dB) | | 20.08 | 15.69 | 18.44 | 23.95 |
-| S21 at 61 GHz (dB) | at least 12 | 20.07 | 15.90 | 18.60 | 23.62 |
-| S21 at 64 GHz (dB) | | 20.25 | 16.06 | 18.81 | 23.49 |
-| Lowest S21, 58 to 64 GHz (dB) | at least 12 | 20.05 | 15.69 | 18.44 | 23.49 |
-| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.21 | 0.37 | 0.37 | 0.46 |
-| Noise figure 58 to 64 GHz (dB) | at most 7 | 4.65 | 5.91 | 4.84 | 3.93 |
-| Differential S11 58 to 64 GHz (dB) | at most -8 | -14.0 | -17.3 | -13.9 | -11.9 |
-| Differential K, 1 to 110 GHz | above 1 | 14.4 | 26.9 | 20.1 | 8.2 |
-| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.930 | 0.926 | 0.927 | 0.933 |
-| Common-mode mu, 1 to 110 GHz | above 1 | 1.38 | 1.51 | 1.40 | 1.29 |
-| Stage current error after trim (%) | at most 5 | 0.20 | 0.54 | 0.22 | 0.12 |
-| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 19.93 | 15.74 | 18.45 | 23.49 |
+| S21 at 58 GHz (dB) | | 18.52 | 14.47 | 16.97 | 21.93 |
+| S21 at 61 GHz (dB) | at least 12 | 18.18 | 14.36 | 16.82 | 21.15 |
+| S21 at 64 GHz (dB) | | 18.23 | 14.41 | 16.94 | 21.02 |
+| Lowest S21, 58 to 64 GHz (dB) | at least 12 | 18.16 | 14.36 | 16.82 | 21.01 |
+| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.36 | 0.11 | 0.15 | 0.92 |
+| Noise figure 58 to 64 GHz (dB) | at most 7 | 4.54 | 5.88 | 4.81 | 3.68 |
+| Differential S11 58 to 64 GHz (dB) | at most -8 | -13.3 | -16.6 | -13.4 | -11.5 |
+| Differential K, 1 to 110 GHz | above 1 | 21.4 | 46.2 | 33.6 | 5.16 |
+| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.936 | 0.932 | 0.932 | 0.939 |
+| Common-mode mu, 1 to 110 GHz | above 1 | 1.38 | 1.51 | 1.39 | 1.31 |
+| Stage current error after trim (%) | at most 5 | 0.27 | 0.54 | 0.29 | 0.06 |
+| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 18.04 | 14.21 | 16.69 | 21.03 |
 | Power (mW) | at most 40 at tt | 24.50 | 23.16 | 23.13 | 25.74 |
 | DAC droop at full code (%) | at most 2 | 0.45 | 0.47 | 0.57 | 0.40 |
 | Qm's emitter against VSET at full code (mV) | within 2 | 0.67 | -0.26 | -1.00 | 0.78 |
 | VDD minus VB at full code (mV) | at least 50 | 165.7 | 120.3 | 51.4 | 238.1 |
-| VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | 80.4 | 84.5 | 88.9 | 75.9 |
-| VB settling after an MSB step (ns) | below 350 | 130 | 186 | 257 | 109 |
+| VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | 80.3 | 84.4 | 88.8 | 75.8 |
+| VB settling after an MSB step (ns) | below 350 | 134 | 193 | 274 | 113 |
 | Comparator threshold, ramp against static (LSB) | below 0.1 | 0.060 | | 0.030 | |
-| CMRR at 61 GHz (dB), stretch | at least 10 | 36.7 | 34.1 | 34.8 | 39.7 |
+| CMRR at 61 GHz (dB), stretch | at least 10 | 42.2 | 41.4 | 41.3 | 42.6 |
 
-The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it.
+The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks, and at least 1.34 above 20 GHz.
 
 ![Sdd21, Sdd11 and noise figure at the four corners](doc/img/rf_corners.png)
 
-The plot is written by `doc/plots.py` from the run folders of that `signoff run`. At ss_hot the gain is flat from about 53 to 70 GHz, so the passband is centred on the band with room for the extraction to move it.
+The plot is written by `doc/plots.py` from the run folders of that `signoff run`. At ss_hot the gain stays within 1.5 dB of its 61 GHz value from 48 to 74 GHz.
 
 ### Mismatch
 
@@ -70,6 +70,16 @@ A sigma from ten samples is uncertain by about a quarter, so the aims are judged
 
 The shortest testbench of each block was run once at nine crossings of the specification's ranges, outside CI. Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`.
 
+### Layout
+
+![Layout of the core](doc/img/core_layout.png)
+
+The core is 101.9 x 199.6 um, drawn by `layout/core.py` with klayout.db from the kit's npn13G2 cell and PCells (`make layout` writes `build/layout/core.gds`, and `make layout-plot` the picture). `signoff run signoff/core.toml` passes DRC, LVS, extraction and its `core` bench. The HBT array is at the north end, the emitter resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge.
+
+The HBT array holds 47 active units and 43 dummies in 9 rows of 10 sites. With the array's centre as the origin, the centroids of Q2's P units, Q2's N units, the replica's eight units and the Q1 pair all fall on the origin, the two groups of neutralisation units sit 1.7 um to either side, and Qm sits 10 um west in the centre row. Q2's P and N units alternate along each row on a shared emitter plane. In the resistor array, stage 1's, stage 2's, the replica's, Qm's and Rset's resistors have one common centroid, 64 um south of the HBT array's centre on the same line.
+
+The `core` bench measures stage 2's differential reverse isolation at 61 GHz on the core alone: -40.1, -38.9, -39.2 and -41.4 dB at the four corners on the extraction (row `q2_isolation`, at most -33 dB). It also reads the differential capacitance at the stage 2 ports, 70.6 fF at B2 and 58.0 fF at C2 at tt against 54.7 and 43.0 fF on the schematic with its old estimated wire loads. A planted layout fault (`tests/faults/layout_neutralisation_row.patch`) draws the outer rows of neutralisation units to their own side's base, and that row catches it at -18.4 dB. The floor plan, the extraction against each estimate and the faults met while drawing are in the design note "Core layout".
+
 ### Device and run time
 
 One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run at tt takes about 2 minutes alone, and took at most 108 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 363 s in all, and it prints each bench's longest run and its own wall time.
@@ -78,11 +88,11 @@ The core will be drawn with at most about 150 MOS fingers, because the extractio
 
 ## Getting started
 
-The project needs the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and `signoff`, the project's sign-off command. The Python packages (numpy, scikit-rf 2.3, scipy, pytest, matplotlib) are installed by the Makefile itself. Two commands set up and run everything on a fresh machine:
+The project needs the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and a Python with KLayout's module, taken from `PYTHON_EXE`) and `signoff`, the project's sign-off command. The Python packages (numpy, scikit-rf 2.3, scipy, pytest, matplotlib) are installed by the Makefile itself. Two commands set up and run everything on a fresh machine:
 
 ```
 make main    # whole circuit at the typical corner, prints its figures
-make test    # unit tests, then signoff run on every configuration in signoff/
+make test    # layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
 Only a final line of `SIGNOFF PASS` from `signoff run` means the macro is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are still open. CI prints that list.
@@ -103,7 +113,7 @@ make crossings   # the shortest testbench of each block at nine crossings of the
 | `ditvlna` | `ip/ditvlna.sp` | macro top: the analog top, the trim logic in d_cosim between bridges, kit buffers and clock gate |
 | `ditvlna_analog` | `ip/ditvlna_analog.sp` | the RF section and the bias blocks |
 | `ditvlna_rf` | `ip/ditvlna_rf.sp` | the RF section with VB as a port: the core, T1, T2, the output coil, DC blocks, tap resistors and bypass capacitors |
-| `core` | `ip/core.sp` | RF units, Q2 neutralisation dummies, replica, Qm, emitter resistors, DAC and Rset |
+| `core` | `ip/core.sp`, `layout/core.py` | RF units, Q2 neutralisation dummies, replica, Qm, emitter resistors, DAC and Rset; drawn from `layout/hbts.py`, `layout/resistors.py` and `layout/dac.py` |
 | `vb_regulator` | `ip/vb_regulator.sp` | two-stage amplifier that drives VB until Qm's emitter sits at VSET |
 | `xfmr_boost` | `ip/xfmr_boost.sp` | T1, emitter-to-base transformer with negative coupling |
 | `xfmr_inter` | `ip/xfmr_inter.sp` | T2, interstage transformer |
@@ -113,7 +123,7 @@ make crossings   # the shortest testbench of each block at nine crossings of the
 | `comparator` | `ip/comparator.sp` | preamplifier, StrongARM, SR latch |
 | `trim_sar` | `rtl/trim_sar.sv` | successive-approximation trim, four clock periods per bit |
 
-Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction will hold capacitance only. A planted fault in `tests/faults/` winds T1 with positive coupling, and the `s11` row catches it.
+Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction holds capacitance only. Planted faults in `tests/faults/` wind T1 with positive coupling, which the `s11` row catches, and draw the outer neutralisation rows to the wrong base, which the `core` bench's `q2_isolation` row catches.
 
 ## Ports
 
@@ -131,4 +141,4 @@ Coils and transformers are lumped half-windings with every coupling, a series re
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. The behavioural Verilog-A model, the OpenROAD flow of the trim logic, the drawn and extracted core and the later planted faults are not done yet. Until the core is drawn, every figure rests on estimated wire loads and feed inductances, and the lumped blocks will be tuned again on the extraction. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
+`signoff/pending` lists what is not built or not met. The behavioural Verilog-A model, the OpenROAD flow of the trim logic and the planted logic and model faults are not done yet, and the transformers are lumped models until a later step draws them. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
