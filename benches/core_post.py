@@ -6,23 +6,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import numpy as np
-
 import rfmeas
 
 
 def main():
     path = os.path.join(rfmeas.run_dir(), "core.dat")
-    rfmeas.progress(f"core_post: reading {path}")
-    scale_name, freq, vectors = rfmeas.read_wrdata(path)
-    if scale_name != "frequency":
-        raise rfmeas.MeasurementError(f"{path}: scale is {scale_name}, not frequency")
-    s = rfmeas.s_matrix(vectors, path)
-    for name in [f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]:
-        if not np.iscomplexobj(vectors[name]):
-            raise rfmeas.MeasurementError(f"{path}: vector {name} has no imaginary column")
-    rfmeas.progress(f"core_post: {len(freq)} points, "
-                    f"{freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz")
+    freq, s = rfmeas.read_s_parameters(path, "core_post")
 
     # pair the ports, B2 first, C2 second
     sdd, _ = rfmeas.mixed_mode(freq, s)

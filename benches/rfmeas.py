@@ -135,6 +135,20 @@ def s_matrix(vectors, path):
     return s
 
 
+def read_s_parameters(path, tag):
+    """Frequency and the 4 x 4 S matrix from a wrdata file of complex s_i_j vectors."""
+    progress(f"{tag}: reading {path}")
+    scale_name, freq, vectors = read_wrdata(path)
+    if scale_name != "frequency":
+        raise MeasurementError(f"{path}: scale is {scale_name}, not frequency")
+    s = s_matrix(vectors, path)
+    for name in [f"s_{i}_{j}" for i in range(1, 5) for j in range(1, 5)]:
+        if not np.iscomplexobj(vectors[name]):
+            raise MeasurementError(f"{path}: vector {name} has no imaginary column")
+    progress(f"{tag}: {len(freq)} points, {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz")
+    return freq, s
+
+
 def mixed_mode(freq, s):
     """Differential and common-mode two-ports (Sdd, Scc) of a 50 ohm four-port.
 

@@ -73,6 +73,14 @@ class Core:
         metal, x1, y1, x2, y2 = bus
         rect(self.top, metal, min(x1, x), y1, max(x2, x), y2)
 
+    def strap_through(self, net, bus):
+        """A west edge strap of the HBT array onto a bus and on to a port at the south edge."""
+        _, x1, _, x2, y_top = self.hbt[net][0]
+        self.widen(bus, x1)
+        self.drop(x1, x2, y_top, bus)
+        rect(self.top, "Metal4", x1, 0.0, x2, bus[2])
+        self.ports.append((net, "Metal4", x1, 0.0, x2, PORT))
+
     def join_emitters(self):
         # stage 2 emitter plane onto its resistors
         _, x1, _, x2, y_top = self.hbt["TAP2"][0]
@@ -86,12 +94,7 @@ class Core:
             self.drop(x1, x2, y_top, bus)
 
         # Qm emitter: its resistor, then on to the south edge as a port
-        _, x1, _, x2, y_top = self.hbt["VQM"][0]
-        bus = self.res["VQM"][0]
-        self.widen(bus, x1)
-        self.drop(x1, x2, y_top, bus)
-        rect(self.top, "Metal4", x1, 0.0, x2, bus[2])
-        self.ports.append(("VQM", "Metal4", x1, 0.0, x2, PORT))
+        self.strap_through("VQM", self.res["VQM"][0])
 
         # stage 1 emitter tap: up the symmetry line to the north edge, facing T1
         _, _, y1, _, y2 = self.res["ET1"][0]
@@ -133,12 +136,7 @@ class Core:
             self.ports.append((net, "Metal4", x1, 0.0, x2, PORT))
 
         # VDD: Qm collector strap onto the DAC supply bus
-        _, x1, _, x2, y_top = self.hbt["VDD"][0]
-        bus = self.dac["VDD"][0]
-        self.widen(bus, x1)
-        self.drop(x1, x2, y_top, bus)
-        rect(self.top, "Metal4", x1, 0.0, x2, bus[2])
-        self.ports.append(("VDD", "Metal4", x1, 0.0, x2, PORT))
+        self.strap_through("VDD", self.dac["VDD"][0])
 
         # VSS: HBT guard to the right strap, resistor return over the DAC's centre
         guard = self.hbt["VSS"][0]
