@@ -30,6 +30,10 @@ The base feed of Q2 matters most. Q2's 20 units present a low input impedance, s
 
 The RF figures in the design note on S21 at ss_hot were simulated with these loads and feeds.
 
+## After the drawing
+
+The core is now drawn, and its extraction replaces the capacitance estimates above (`ip/core.sp` no longer carries them). The floor plan changed on the way: T1 and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the rows run east to west. The extraction gave about 49 fF on each B2 and C2 pin against the 22 fF estimated, and 6 to 7 fF on the stage 1 pins, close to the estimates. The feed inductances stay as estimated, and the drawn routes agree with them by the same method. The design note "Core layout" has the comparison net by net.
+
 ## Current density in the supply-path resistors
 
 ### Cause
