@@ -14,11 +14,6 @@ GAP_RES = 4.0     # resistor array top to HBT array bottom, room for the ET1 jog
 PORT = 2.0        # length of a port's pin box along its wire
 
 
-def span(pads, net, index=0):
-    metal, x1, y1, x2, y2 = pads[net][index]
-    return metal, x1, y1, x2, y2
-
-
 def moved(pad, dx, dy):
     metal, x1, y1, x2, y2 = pad
     return metal, x1 + dx, y1 + dy, x2 + dx, y2 + dy
@@ -28,6 +23,7 @@ class Core:
     def __init__(self):
         self.ly = new_layout()
         self.top = self.ly.create_cell("core")
+        self.ports = []     # (net, metal, x1, y1, x2, y2) labelled in the top cell
 
     def draw(self):
         self.place_blocks()
@@ -169,9 +165,7 @@ class Core:
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-    core = Core()
-    core.ports = []
-    ly, top = core.draw()
+    ly, top = Core().draw()
     write(ly, top, out)
     box = top.bbox()
     print("wrote %s: core %.1f x %.1f um" % (out, box.width() / 1000, box.height() / 1000))

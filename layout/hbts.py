@@ -1,5 +1,5 @@
 """HBT array of the core: Q1, Qm, Q2 with its neutralisation units, and the replica."""
-from kit import cuts, npn13g2, place, rect, via, via_stack
+from kit import cuts, npn13g2, pcell, place, rect, via, via_stack
 
 COLUMN_PITCH = 6.7   # abutted substrate rings
 ROW_PITCH = 8.0      # four 0.7 um tracks between facing strips
@@ -74,7 +74,7 @@ def kind(r, c):
     # adds cross coupling that two units would otherwise add again
     if abs(r) == 2 and abs(c) == 4:
         return "D"
-    p_left = (r + (-abs(c))) % 2 == 0
+    p_left = (r - abs(c)) % 2 == 0
     return "QDP" if p_left == left else "QDN"
 
 
@@ -105,7 +105,10 @@ class Array:
         self.ly = ly
         self.cell = ly.create_cell("hbt_array")
         self.unit = npn13g2(ly)
-        self.lines = {}   # (channel, net) -> list of stub x
+        self.top_via = via_stack(ly, "TopMetal1", "TopMetal2", 1, 1)
+        self.lines = {}          # (channel, net) -> stub x positions
+        self.spans = {}          # (side, net) -> y range of an edge strap
+        self.stage1_stub = {}    # Q1 net -> end of its stub
         self.pads = {}
 
     def draw(self):
@@ -132,12 +135,9 @@ class Array:
         """Centre of a track in the channel between rows channel and channel + 1."""
         low = channel * ROW_PITCH + 1.26 + 0.5
         high = (channel + 1) * ROW_PITCH - 1.26 - 0.5
-        names = TRACKS[channel]
-        n = len(names)
-        step = (high - low - TRACK) / (n - 1) if n > 1 else 0
-        if n < 4:
-            step = (high - low - TRACK) / 3
-        return low + TRACK / 2 + names.index(net) * step
+        # four track positions in every channel; a channel with three uses the lower ones
+        step = (high - low - TRACK) / 3
+        return low + TRACK / 2 + TRACKS[channel].index(net) * step
 
     def draw_stubs(self):
         for r, c, k in self.units():
@@ -183,9 +183,7 @@ class Array:
                     sides.append((1, min(right) - 0.35, max(right) + 0.35))
             for side, x1, x2 in sides:
                 inner, outer = strap_x(side, net)
-                end = outer
-                box(self.cell, "Metal3", end, y - half, x2 if side < 0 else x1, y + half)
-                box(self.cell, "Metal3", x1, y - half, x2, y + half)
+                box(self.cell, "Metal3", outer, y - half, x2 if side < 0 else x1, y + half)
                 cuts(self.cell, "Via3", inner, y - half, outer, y + half)
                 self.strap_span(side, net, y)
 
@@ -306,7 +304,6 @@ class Array:
             self.pads[net] = [("TopMetal2", riser - 1.0, HALF_HEIGHT - 2.0, riser + 1.0, HALF_HEIGHT)]
 
     def draw_guard(self):
-        from kit import pcell
         side_tap = pcell(self.ly, "ptap1", w="1u", l="70u")
         end_tap = pcell(self.ly, "ptap1", w="66u", l="1u")
         for side in (-1, 1):
@@ -316,8 +313,4 @@ class Array:
 
 
 def draw_hbts(ly):
-    array = Array(ly)
-    array.stage1_stub = {}
-    array.top_via = via_stack(ly, "TopMetal1", "TopMetal2", 1, 1)
-    array.spans = {}
-    return array.draw()
+    return Array(ly).draw()
