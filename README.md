@@ -55,16 +55,16 @@ The plot is written by `doc/plots.py` from the run folders of that `signoff run`
 
 ### Mismatch
 
-Each stage's error over fixed-seed mismatch samples at tt, schematic. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs the same `top` testbench over 100 seeds and took 24 minutes on eight cores.
+Each stage's error over fixed-seed mismatch samples at tt, on the extracted core. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs the same `top` testbench over 100 seeds and took 47 minutes on seven cores.
 
 | Stage | Samples | Mean error | Sigma | Worst | Aim |
 |---|---|---|---|---|---|
-| Stage 1 (two units, 1.0 mA) | 10 | -0.41 % | 1.88 % | +3.00 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 (twenty units, 10 mA) | 10 | -0.09 % | 0.55 % | +0.91 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 1 | 100 | -0.01 % | 1.58 % | +3.46 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 | 100 | -0.01 % | 0.80 % | -2.00 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 (two units, 1.0 mA) | 10 | -0.46 % | 1.49 % | -2.24 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 (twenty units, 10 mA) | 10 | -0.02 % | 1.11 % | +1.93 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 | 100 | +0.01 % | 1.76 % | -5.27 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | 100 | +0.05 % | 0.96 % | +2.25 % | mean at most 0.5 %, sigma at most 1.6 % |
 
-A sigma from ten samples is uncertain by about a quarter, so the aims are judged on the 100. Over the 100 samples the final codes lie between 17 and 49, so the search never reaches either end. Stage 1 meets its sigma aim by very little, because the areas of its own two units and of the replica alone give 1.50 %. The comparator adds 0.35 % (0.52 mV of offset sigma, 30 samples of a scratch testbench), and its offset was the term missing from the first cut's budget. The terms, their sizes and the fixes are in the design note "Trim spread over mismatch".
+A sigma from ten samples is uncertain by about a quarter, so the aims are judged on the 100. Stage 1 misses its sigma aim, and one of the 100 samples (at 3.0 sigma) lies beyond the specification's 5 %; this is listed in `signoff/pending`. The same target on the schematic gave 1.58 % with another draw of samples, because the extraction lists the devices in another order and adds the dummies, so the spread is near 1.67 % with an uncertainty of about 0.1 %. Stage 1's own two units give most of it. The final codes lie between 22 and 54, so the search never reaches either end. The terms, their sizes and the fixes are in the design note "Trim spread over mismatch".
 
 ### Crossings
 

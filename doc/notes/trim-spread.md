@@ -85,3 +85,16 @@ The final codes lie between 17 and 49. Both means are centred, and stage 1 meets
 With the first fix (`xrst2` at 125 ohm, the replica 0.5 % long) the same 100 samples gave stage 1 at -0.28 % mean and 1.57 % sigma and stage 2 at +0.22 % and 0.80 %, on the circuit before the RF blocks and the DAC were changed.
 
 The comparator testbench gives a threshold error of 0.060 LSB at tt and 0.030 LSB at ss_cold (`signoff sim signoff/ditvlna.toml comparator --corner tt,ss_hot,ss_cold,ff_cold`, schematic), against the 0.1 LSB of `comparator_kickback`. At ss_hot and ff_cold, where that row does not apply, it gives 0.040 and 0.099 LSB.
+
+## On the extracted core
+
+The same target on the extracted core (`make mismatch MISMATCH_JOBS=7`, 47 minutes, because each `top` run now carries the core's 43 dummy HBTs and its wiring capacitance) gave the table below. The final codes lie between 22 and 54.
+
+| Stage | Mean | Sigma | Worst | Aim |
+|---|---|---|---|---|
+| Stage 1 | +0.01 % | 1.76 % | -5.27 % (sample 12) | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 | +0.05 % | 0.96 % | +2.25 % (sample 24) | mean at most 0.5 %, sigma at most 1.6 % |
+
+The extraction adds no mismatch of its own (its capacitors carry none, and every device keeps its size), but its netlist lists the devices in another order and holds the dummies, each of which draws its own area. The same seeds therefore give a new set of samples. A sigma from 100 samples is uncertain by about 7 %, so the two runs (1.58 % and 1.76 % for stage 1) agree with one spread near 1.67 %. The sigma aim of stage 1 is missed, and sample 12 lies at 3.0 sigma, beyond the 5 % of the specification's row. The ten samples of `stage_current_mismatch` in CI stay within 2.24 %. The miss is listed in `signoff/pending`.
+
+Stage 1's own two units give most of its spread (1.37 % in the fit above). It shrinks only with more emitter degeneration, which the 1.14 V supply does not leave, or with more units in stage 1 at a lower J, which changes the input match and the noise, so it is left for a later step.
