@@ -68,7 +68,7 @@ A sigma from ten samples is uncertain by about a quarter, so the aims are judged
 
 ### Crossings
 
-The shortest testbench of each block was run once at nine crossings of the specification's ranges, outside CI. Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`.
+The shortest testbench of each block was run once at nine crossings of the specification's ranges on the extracted core, outside CI (`make crossings`, 6 minutes on eight cores). Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`.
 
 ### Layout
 
