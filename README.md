@@ -82,9 +82,9 @@ The `core` bench measures stage 2's differential reverse isolation at 61 GHz on 
 
 ### Device and run time
 
-One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot. One `top` run at tt takes about 2 minutes alone, and took at most 108 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 363 s in all, and it prints each bench's longest run and its own wall time.
+One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
-The core will be drawn with at most about 150 MOS fingers, because the extraction writes each finger as its own device. The DAC is sized for that today (141 fingers in the core), and one `top` run at tt on a netlist with every finger split took 162 s against 114 s unsplit (design note "DAC in wide fingers").
+The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. One `top` run at tt on it took at most 196 s in CI's run, where its fourteen runs share the machine's eight cores with the other benches. `.ci/run` on a clean clone with an empty HOME took 548 s in all, and it prints each bench's longest run and its own wall time.
 
 ## Getting started
 
