@@ -58,10 +58,10 @@ class Core:
         self.bottom_hbt = self.hbt_y - hbts.HALF_HEIGHT
         self.top_edge = self.hbt_y + hbts.HALF_HEIGHT
 
-    def drop(self, x1, x2, y_from, bus, layer="Metal4"):
+    def drop(self, x1, x2, y_from, bus):
         """A Metal4 strap from y_from down onto a Metal3 bus, with Via3 over the overlap."""
         _, _, y1, _, y2 = bus
-        rect(self.top, layer, x1, y1, x2, y_from)
+        rect(self.top, "Metal4", x1, y1, x2, y_from)
         cuts(self.top, "Via3", x1, y1, x2, y2)
 
     def widen(self, bus, x):

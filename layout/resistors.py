@@ -145,6 +145,14 @@ class Array:
             x1, x2 = CELL_W - x2, CELL_W - x1
         kit.rect(self.cell, layer_name, x1, y1, x2, y2)
 
+    def riser(self, x, net, head):
+        """A Metal2 strip of the centre column from a head straight up to its net's bus."""
+        x1, x2 = x + CENTRE_STRIPS[net][0], x + CENTRE_STRIPS[net][1]
+        bus = self.bus_y[net]
+        kit.rect(self.cell, "Metal2", x1, head[0], x2, bus[1])
+        cuts(self.cell, "Via1", x1, head[0], x2, head[1])
+        cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
+
     def strip(self, x1, x2, y1, y2):
         """A Metal2 strip that passes under the TAP2 bus on Metal1."""
         tap2 = self.bus_y["TAP2"]
@@ -321,20 +329,10 @@ class Array:
         kit.rect(cell, "Metal2", x1, low[0], x2, high[1])
         cuts(cell, "Via1", x1, low[0], x2, low[1])
         cuts(cell, "Via1", x1, high[0], x2, high[1])
-        x1, x2 = x + CENTRE_STRIPS["VSET"][0], x + CENTRE_STRIPS["VSET"][1]
-        head = self.net_head(2, 6)
-        bus = self.bus_y["VSET"]
-        kit.rect(cell, "Metal2", x1, head[0], x2, bus[1])
-        cuts(cell, "Via1", x1, head[0], x2, head[1])
-        cuts(cell, "Via2", x1, bus[0], x2, bus[1])
+        self.riser(x, "VSET", self.net_head(2, 6))
 
         # Qm from its head in the lower gap to its bus
-        x1, x2 = x + CENTRE_STRIPS["VQM"][0], x + CENTRE_STRIPS["VQM"][1]
-        head = self.net_head(1, 6)
-        bus = self.bus_y["VQM"]
-        kit.rect(cell, "Metal2", x1, head[0], x2, bus[1])
-        cuts(cell, "Via1", x1, head[0], x2, head[1])
-        cuts(cell, "Via2", x1, bus[0], x2, bus[1])
+        self.riser(x, "VQM", self.net_head(1, 6))
 
         # VSS strap from the rail down to the bus
         x1, x2 = x + CENTRE_STRAP[0], x + CENTRE_STRAP[1]
