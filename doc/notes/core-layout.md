@@ -58,6 +58,8 @@ The estimates caught stage 1 but not stage 2: each B2 and C2 line passes the who
 
 ## Over-neutralisation by the neutralisation units' own metal
 
+The stability figures in this and the next two sections come from the `sparam` deck of a `signoff sim signoff/ditvlna.toml sparam --corner ff_cold` run on the extracted core, run again by hand on copies of its netlist in which single capacitors were removed or scaled, with the old lumped blocks. Those scratch copies are not kept.
+
 ### Cause
 
 Each neutralisation unit ties its emitter plate to the opposite base, and that plate lies 0.24 um from the unit's own collector strip. The extraction gave 3.1 to 3.3 fF from each collector to the opposite base against 0.7 fF to its own, so the ten units a side over-neutralised Q2 by about 2.5 fF a side. With the first drawing, stage 2's extracted loads alone took the differential K at ff_cold to -1.16 at about 77 GHz, and removing only those cross capacitors from the netlist restored 4.6.
