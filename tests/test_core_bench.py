@@ -14,6 +14,9 @@ BENCHES = os.path.join(ROOT, "benches")
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, BENCHES)
 
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+
+import make_cases  # noqa: E402
 import rfmeas  # noqa: E402
 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -34,9 +37,6 @@ def pair_figures(c_bc, c_neutral, gm, g_base, c_base, c_bases, g_collector, c_co
             "c2_cap_ff": ((c_collector + c_bc + c_neutral) / 2 + c_collectors) * 1e15}
 
 
-CASE_PAIR = {"g_base": 20e-3, "c_base": 40e-15, "c_bases": 5e-15,
-             "g_collector": 5e-3, "c_collector": 30e-15, "c_collectors": 3e-15,
-             "c_bc": 10e-15, "c_neutral": 8e-15, "gm": 0.1}
 
 
 def run_post(case_name, folder):
@@ -90,7 +90,7 @@ def test_capacitance_needs_61ghz():
 def test_core_post(tmp_path, name, c_neutral, expected):
     result, figures = run_post(name, tmp_path)
     assert result.returncode == 0, result.stderr
-    closed_form = pair_figures(**dict(CASE_PAIR, c_neutral=c_neutral))
+    closed_form = pair_figures(**dict(make_cases.CORE_PAIR, c_neutral=c_neutral))
     for figure, value in expected.items():
         assert figures[figure] == pytest.approx(value, abs=1e-3), figure
         assert closed_form[figure] == pytest.approx(value, abs=1e-3), figure
@@ -162,18 +162,15 @@ def run_deck(folder, **values):
 
 @pytest.mark.parametrize("gm, offset, vb", [(10e-3, 0.5, 1.0), (25e-3, 0.6, 0.8)])
 def test_deck_finds_vb_and_pair_figures(tmp_path, gm, offset, vb):
-    pair = dict(CASE_PAIR, gm=gm)
+    pair = dict(make_cases.CORE_PAIR, gm=gm)
     failed, figures = run_deck(tmp_path, offset=offset, **pair)
     assert not failed, (tmp_path / "core_bench.log").read_text()[-2000:]
     assert figures["vb_trim"] == pytest.approx(vb, abs=1e-3)
     assert figures["stage2_ma"] == pytest.approx(10, abs=0.01)
 
     # check that the bias tees and DC blocks leave the pair's own figures
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "core_post.py")], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-                            capture_output=True, text=True, timeout=60)
+    result, measured = run_post(None, tmp_path)
     assert result.returncode == 0, result.stderr
-    measured = {name: float(value) for name, value in FIGURE_LINE.findall(result.stdout)}
     for figure, value in pair_figures(**pair).items():
         print(f"  core bench: {figure} {measured[figure]:.4f} against {value:.4f}", flush=True)
         assert measured[figure] == pytest.approx(value, abs=0.2 if figure.endswith("_ff") else 0.05), figure
@@ -181,6 +178,6 @@ def test_deck_finds_vb_and_pair_figures(tmp_path, gm, offset, vb):
 
 def test_deck_fails_when_no_vb_gives_10ma(tmp_path):
     # 10 mA would need VB at 1.5 V, beyond the search
-    failed, figures = run_deck(tmp_path, offset=1.0, **dict(CASE_PAIR, gm=10e-3))
+    failed, figures = run_deck(tmp_path, offset=1.0, **dict(make_cases.CORE_PAIR, gm=10e-3))
     assert failed
     assert "stage2_ma" not in figures
