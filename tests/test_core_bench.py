@@ -37,8 +37,6 @@ def pair_figures(c_bc, c_neutral, gm, g_base, c_base, c_bases, g_collector, c_co
             "c2_cap_ff": ((c_collector + c_bc + c_neutral) / 2 + c_collectors) * 1e15}
 
 
-
-
 def run_post(case_name, folder):
     """Run core_post.py on case_name as core.dat (None: no file)."""
     if case_name is not None:
