@@ -3,13 +3,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/ditvlna.toml
-TOOLS := ngspice verilator signoff iverilog patch
+TOOLS := ngspice verilator signoff iverilog patch openvaf
 PYTHON_MODULES := numpy skrf scipy pytest
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot clean
+.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot model model-runs linearity spectrum clean
 
-all: check-env rtl layout
+all: check-env rtl layout model
 
 include mk/rtl.mk
 
@@ -68,6 +68,29 @@ CROSSINGS_JOBS ?= $(shell nproc)
 
 crossings: setup all
 	signoff sim $(CROSSINGS_CONFIG) sparam noise dac comparator top --corner $(CROSSINGS_CORNERS) --samples 0 --out $(CROSSINGS_OUT) -j $(CROSSINGS_JOBS)
+
+# Behavioural model for ngspice
+MODEL_OSDI := build/model/ditvlna.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ditvlna.va
+	mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# Model records at the four corners, outside CI
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+MODEL_RUNS := build/runs/linearity
+MODEL_JOBS ?= 4
+
+model-runs: setup all
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out $(MODEL_RUNS) -j $(MODEL_JOBS)
+
+linearity: model-runs
+	$(PYTHON) model/linearity.py $(MODEL_RUNS) $(MODEL_CORNERS)
+
+spectrum: model-runs
+	$(PYTHON) model/spectrum.py $(MODEL_RUNS) $(MODEL_CORNERS) build/runs/spectrum
 
 # Drawn core
 
