@@ -235,6 +235,21 @@ def test_bench_outside_signoff_fails(tmp_path):
     assert "SIGNOFF_DIR" in done.stderr
 
 
+def test_records_need_the_bench_runs(tmp_path):
+    import linearity
+    with pytest.raises(fit.MeasurementError, match="did not finish at tt"):
+        linearity.load_run(str(tmp_path), "tt")
+
+
+def test_spectrum_grid_must_be_swept():
+    import spectrum
+    freq = np.array([40e9, 60e9, 80e9])
+    values = np.array([1.0, 2.0, 3.0])
+    assert list(spectrum.on_grid(freq, values, [80e9, 40e9], "grid")) == [3.0, 1.0]
+    with pytest.raises(fit.MeasurementError, match="no point at 61"):
+        spectrum.on_grid(freq, values, [61e9], "grid")
+
+
 # The model in ngspice
 
 @pytest.fixture(scope="module")

@@ -17,4 +17,4 @@ f0 and Q now come from the 3 dB edges of the transistors' |Sdd21| after the mode
 | ss_cold | 60.55 | 2.12 | 47.9, 76.5 | 0.15 | 0.114 |
 | ff_cold | 63.00 | 2.08 | 49.7, 79.9 | 0.35 | 0.180 |
 
-The figures come from the second run of the same command. Outside the passband the model departs from the transistors: at 40 GHz the transistors give about 0 dB and the model about 11 dB more than that, because a single resonator falls by 20 dB a decade where the three tanks fall far faster (`make spectrum`).
+The figures come from the second run of the same command. Outside 58 to 64 GHz the model departs from the transistors, because a single resonator falls far more slowly than the three tanks. At tt the transistors give 0.0 dB at 40 GHz, 18.5 dB at 50 GHz, 19.2 dB at 70 GHz and 12.0 dB at 80 GHz, the model 12.8, 16.3, 16.8 and 13.9 dB (`make spectrum`, from the model's parameters of `make linearity` at tt).
