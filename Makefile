@@ -3,11 +3,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/ditvlna.toml
-TOOLS := ngspice verilator signoff iverilog patch
+TOOLS := ngspice verilator signoff iverilog patch openroad yosys klayout
 PYTHON_MODULES := numpy skrf scipy pytest
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot clean
+.PHONY: all setup check-env main test pytest signoff device mismatch crossings layout layout-plot flow flow-plot clean
 
 all: check-env rtl layout
 
@@ -25,6 +25,7 @@ build/setup.stamp: requirements.txt
 check-env:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || { echo "error: no ihp-sg13g2 models under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME does not point at the OpenROAD flow"; exit 1; }
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; done
 	@for module in $(PYTHON_MODULES); do $(PYTHON) -c "import $$module" 2>/dev/null || { echo "error: Python module $$module is missing (run make setup)"; exit 1; }; done
 	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
@@ -79,6 +80,15 @@ build/layout/core.gds: $(wildcard layout/*.py)
 
 layout-plot: build/layout/core.gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/layout/core.gds core doc/img/core_layout.png
+
+# Trim logic through the stock OpenROAD flow, outside signoff
+FLOW_WORK := build/flow
+
+flow: check-env
+	bash flow/run.sh $(FLOW_WORK)
+
+flow-plot:
+	$(LAYOUT_PYTHON) doc/layout_plot.py $(FLOW_WORK)/results/ihp-sg13g2/trim_sar/base/6_final.gds trim_sar doc/img/trim_sar_layout.png --width 600
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$(mktemp -d)}
-rtl=${TRIM_SAR_RTL:-$root/rtl/trim_sar.sv}
+# TRIM_SAR_RTL may list several files (a netlist and its cell models), split at blanks.
+read -r -a sources <<< "${TRIM_SAR_RTL:-$root/rtl/trim_sar.sv}"
 mkdir -p "$work"
 
 # Print one figure that a simulation log must hold
@@ -22,7 +23,7 @@ figure() {
 simulate() {
   local name=$1 bench=$2
   echo "logic: compiling $name" >&2
-  iverilog -g2012 -Wall -o "$work/$name.vvp" "$rtl" "$bench" > "$work/$name.compile.log" 2>&1 || {
+  iverilog -g2012 -Wall -o "$work/$name.vvp" "${sources[@]}" "$bench" > "$work/$name.compile.log" 2>&1 || {
     cat "$work/$name.compile.log" >&2
     echo "logic: $name does not compile" >&2
     exit 1
