@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""RF curves for the README"""
+"""RF and trim curves for the README and the datasheet"""
 
+import argparse
 import pathlib
 import sys
 
@@ -10,29 +11,50 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
+import mismatch_stats
 import rfmeas
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-RUNS = pathlib.Path("build/signoff/ditvlna/spec")
+IMAGES = pathlib.Path("doc/img")
+DATASHEET_SPAN = (50e9, 70e9)
+MISMATCH_SAMPLES = 100
 
 
-def main():
+def read_sdd(runs, corner):
+    path = runs / "sparam" / corner / "sparam.dat"
+    rfmeas.progress(f"plots: reading {path}")
+    _, freq, vectors = rfmeas.read_wrdata(str(path))
+    sdd, _ = rfmeas.mixed_mode(freq, rfmeas.s_matrix(vectors, str(path)))
+    return freq, sdd
+
+
+def read_nf(runs, corner):
+    path = runs / "noise" / corner / "noise.dat"
+    rfmeas.progress(f"plots: reading {path}")
+    _, freq, vectors = rfmeas.read_wrdata(str(path))
+    return freq, rfmeas.noise_figure_db(rfmeas.need_vector(vectors, "inoise_spectrum", str(path)))
+
+
+def save(figure, name):
+    figure.tight_layout()
+    output = IMAGES / name
+    figure.savefig(output)
+    plt.close(figure)
+    rfmeas.progress(f"plots: wrote {output}")
+
+
+def readme_curves(runs):
     figure, (gain_axis, noise_axis) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
 
     # plot each corner's Sdd21, Sdd11 and NF
     for corner in CORNERS:
-        path = RUNS / "sparam" / corner / "sparam.dat"
-        print(f"plots: reading {path}")
-        _, freq, vectors = rfmeas.read_wrdata(str(path))
-        sdd, _ = rfmeas.mixed_mode(freq, rfmeas.s_matrix(vectors, str(path)))
+        freq, sdd = read_sdd(runs, corner)
         line, = gain_axis.plot(freq / 1e9, rfmeas.db(sdd[:, 1, 0]), label=f"Sdd21 {corner}")
         gain_axis.plot(freq / 1e9, rfmeas.db(sdd[:, 0, 0]), "--", color=line.get_color())
-
-        path = RUNS / "noise" / corner / "noise.dat"
-        print(f"plots: reading {path}")
-        _, freq, vectors = rfmeas.read_wrdata(str(path))
-        noise_axis.plot(freq / 1e9, rfmeas.noise_figure_db(rfmeas.need_vector(vectors, "inoise_spectrum", str(path))), label=corner)
+        freq, nf = read_nf(runs, corner)
+        noise_axis.plot(freq / 1e9, nf, label=corner)
 
     # mark the band and the limits
     gain_axis.axvspan(58, 64, color="0.9")
@@ -43,12 +65,99 @@ def main():
     noise_axis.axhline(7, color="k", lw=0.6)
     noise_axis.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title="noise figure, 290 K source")
     noise_axis.legend(fontsize=7)
-    figure.tight_layout()
+    save(figure, "rf_corners.png")
 
-    output = pathlib.Path("doc/img/rf_corners.png")
-    figure.savefig(output)
-    print(f"plots: wrote {output}")
+
+def corner_axes(title, ylabel):
+    figure, axis = plt.subplots(figsize=(4.6, 3.2), dpi=90)
+    axis.axvspan(58, 64, color="0.9")
+    axis.set(xlim=(DATASHEET_SPAN[0] / 1e9, DATASHEET_SPAN[1] / 1e9), xlabel="frequency (GHz)", ylabel=ylabel, title=title)
+    axis.grid(True, lw=0.3)
+    return figure, axis
+
+
+def read_corners(runs):
+    curves = {}
+    for corner in CORNERS:
+        freq, sdd = read_sdd(runs, corner)
+        noise_freq, nf = read_nf(runs, corner)
+        curves[corner] = (freq, sdd, noise_freq, nf)
+    return curves
+
+
+def read_mismatch(values):
+    rfmeas.progress(f"plots: reading {values}")
+    rows = mismatch_stats.read_samples(str(values))
+    table = mismatch_stats.stage_table(rows, MISMATCH_SAMPLES, str(values))
+    stages = []
+    for (stage, row), (_, mean, sigma, _, _) in zip(mismatch_stats.STAGES, table):
+        samples = [rows[row][sample] for sample in range(1, MISMATCH_SAMPLES + 1)]
+        stages.append((stage, mean, sigma, samples))
+    return stages
+
+
+def datasheet_rf_curves(curves):
+    gain_figure, gain_axis = corner_axes("Sdd21, extracted core", "Sdd21 (dB)")
+    match_figure, match_axis = corner_axes("Sdd11, extracted core", "Sdd11 (dB)")
+    noise_figure, noise_axis = corner_axes("noise figure, extracted core", "NF (dB)")
+
+    # plot each corner inside the datasheet's span
+    for corner, (freq, sdd, noise_freq, nf) in curves.items():
+        span = (freq >= DATASHEET_SPAN[0]) & (freq <= DATASHEET_SPAN[1])
+        gain_axis.plot(freq[span] / 1e9, rfmeas.db(sdd[span, 1, 0]), label=corner)
+        match_axis.plot(freq[span] / 1e9, rfmeas.db(sdd[span, 0, 0]), label=corner)
+        noise_axis.plot(noise_freq / 1e9, nf, marker=".", label=corner)
+
+    # mark the limits
+    gain_axis.axhline(12, color="k", lw=0.8)
+    match_axis.axhline(-8, color="k", lw=0.8)
+    noise_axis.axhline(7, color="k", lw=0.8)
+    noise_axis.set_ylim(0, 8)
+    for figure, axis, name in ((gain_figure, gain_axis, "ds_sdd21.png"), (match_figure, match_axis, "ds_sdd11.png"),
+                               (noise_figure, noise_axis, "ds_nf.png")):
+        axis.legend(fontsize=7)
+        save(figure, name)
+
+
+def mismatch_curves(stages):
+    figure, axis = plt.subplots(figsize=(4.6, 3.2), dpi=90)
+
+    # histogram both stages on one set of bins
+    bins = np.arange(-6.0, 6.01, 0.5)
+    highest = 0
+    for stage, mean, sigma, samples in stages:
+        counts, _, _ = axis.hist(samples, bins=bins, histtype="step", lw=1.4,
+                                 label=f"{stage}: mean {mean:+.2f} %, sigma {sigma:.2f} %")
+        highest = max(highest, counts.max())
+
+    # mark the limits
+    for limit in (-5, 5):
+        axis.axvline(limit, color="k", lw=0.8)
+    axis.set_ylim(0, 1.45 * highest)
+    axis.set(xlabel="current error after trim (%)", ylabel="samples",
+             title=f"{MISMATCH_SAMPLES} mismatch samples at tt, extracted core")
+    axis.legend(fontsize=7, loc="upper left")
+    save(figure, "ds_stage_currents.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--datasheet", action="store_true", help="write the datasheet's curves instead of the README's")
+    parser.add_argument("--runs", default="build/signoff/ditvlna/spec", type=pathlib.Path,
+                        help="spec folder of a run that holds the sparam and noise benches at the four corners")
+    parser.add_argument("--mismatch", default="build/runs/mismatch/spec/values.csv", type=pathlib.Path,
+                        help="values.csv of the 100-sample mismatch run (datasheet only)")
+    arguments = parser.parse_args()
+
+    if arguments.datasheet:
+        # Read every input before drawing, so that a missing file leaves no partial set.
+        curves = read_corners(arguments.runs)
+        stages = read_mismatch(arguments.mismatch)
+        datasheet_rf_curves(curves)
+        mismatch_curves(stages)
+    else:
+        readme_curves(arguments.runs)
 
 
 if __name__ == "__main__":
-    main()
+    rfmeas.main_guard(main)

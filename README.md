@@ -20,6 +20,8 @@ The input stage is a common-base pair whose bases are driven from the emitters t
 
 Every unit group drops the same D = 170 mV across kit resistors in its emitter path, so the kit's 10 % area mismatch of each npn13G2 reaches the current reduced to about a fifth. The RF pairs take that drop at centre taps, which are virtual grounds for the differential signal.
 
+The [ditvlna datasheet](doc/datasheet.md) gives the pins, the start-up and trim sequence, every result with the run that made it, and the main curves.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. The core is drawn and extracted (capacitance only), and the other blocks are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). The lumped blocks carry the inductance of their feeds from the core's ports (design note "RF wire loads and feed inductance") and were tuned on the extraction (design note "S21 at ss_hot").
