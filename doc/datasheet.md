@@ -9,14 +9,14 @@ The input stage is a common-base pair whose bases are driven from the emitters t
 | Pin | Type | Level | Description |
 |---|---|---|---|
 | INP, INN | RF in | DC blocked | 100 ohm differential input, through on-chip 1 pF MIM capacitors to T1's emitter winding |
-| OUTP, OUTN | RF out | DC at VCC2 | output to the mixer, 100 ohm in parallel with 30 fF; the pins carry VCC2 through the output coil |
+| OUTP, OUTN | RF out | DC at VCC2 | output to the mixer, 100 ohm in parallel with 30 fF, biased at VCC2 through the output coil |
 | VCC1 | supply | 1.2 V ±5 % | stage 1 collectors through T2's primary tap |
 | VCC2 | supply | 1.2 V ±5 % | stage 2 collectors through the output coil's tap |
 | VDD | supply | 1.2 V ±5 % | reference, DAC, regulator, replica, comparator and trim logic |
 | VSS | ground | 0 V | ground and substrate |
 | IREF | analog in | current | 50 uA sourced into the pin, which feeds a cascoded NMOS mirror diode |
 | CLK | digital in | VSS to VDD | 10 MHz trim clock, into a kit buffer (sg13g2_buf_2) |
-| RST_N | digital in | VSS to VDD | active low reset, into a kit buffer (sg13g2_buf_1); the search starts when it rises |
+| RST_N | digital in | VSS to VDD | active low reset into a kit buffer (sg13g2_buf_1), the search starts when it rises |
 | DONE | digital out | VSS to VDD | high once the trim code is final, from a kit buffer (sg13g2_buf_4) |
 
 VCC1 and VCC2 are separate pins, so you can read each stage's current on its own supply. The `top` testbench ramps all three supplies and IREF together from zero in 1 us.
@@ -125,7 +125,7 @@ The macro draws 24.50 mW at tt after the trim, against the specification's 40 mW
 
 ![Layout of the core](img/core_layout.png)
 
-The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation dummies, the replica, Qm, the emitter resistor array and the DAC. The HBT array is at the north end, the resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge. The transformers, the output coil, the DC blocks and the bias blocks are not drawn yet.
+The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation dummies, the replica, Qm, the emitter resistor array and the DAC. The HBT array is at the north end, the resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge. The transformers and the output coil are drawn in a later step, and the DC blocks and the bias blocks are simulated from their schematics.
 
 `signoff run signoff/core.toml` passes DRC, LVS, extraction and the `core` testbench, whose reverse isolation of the neutralised stage 2 at 61 GHz is -40.1, -38.9, -39.2 and -41.4 dB at tt, ss_hot, ss_cold and ff_cold (at most -33 dB).
 
@@ -134,7 +134,7 @@ The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation du
 - T1, T2 and the output coil are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz, an estimated capacitance to substrate and the estimated inductance of each feed from the core. Their drawn versions and the check against these models are a later step.
 - The core's extraction holds capacitance only. Route inductance inside the core is counted in the feeds of the lumped blocks, and the extracted capacitors do not follow the capacitor corner.
 - The noise figure comes from .noise at the trimmed operating point, so it is an estimate. ngspice has no periodic noise analysis. The comparator clock stops at DONE, so no clock edge reaches the bias while the amplifier runs, but the CLK input buffer and the logic still switch if you keep CLK running.
-- Large-signal figures are not simulated on the transistors. The `top` testbench applies one 61 GHz tone at -40 dBm.
+- No large-signal figure is simulated on the transistors yet. The `top` testbench applies one 61 GHz tone at -40 dBm.
 - Mismatch was run at tt only, over 100 fixed seeds. Nine crossings of the supply, temperature and process ranges were run outside CI on the shortest testbench of each block. The comparator's threshold row is missed at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %.
 - The macro contains no pads and no ESD devices.
 
