@@ -20,3 +20,18 @@ The fault entry names `s21_band`, which misses by 3.2 dB at ss_hot and by 0.66 d
 ## Note on T2's sense
 
 Attempt 1 shows that the extracted core couples stage 1's collectors to stage 2's bases strongly enough to matter. With T2 reversed, Sdd21 at 61 GHz is 19.42 dB at tt against 18.18 dB, and the lowest K falls from 21.4 to 3.0 at tt. Any later change of T2's winding sense (for example, when the transformers are drawn) must be judged with the extracted core, not by symmetry.
+
+## Shift of the behavioural model
+
+The `model` testbench was run once with the fault applied, in a scratch copy of the tree (`signoff sim signoff/ditvlna.toml model --corner tt,ss_hot`, extracted core with the other blocks from their schematics). Its fit follows the transistors, so the model still agrees with them at 61 GHz, but every fitted figure moves.
+
+| Figure | tt, clean | tt, fault | ss_hot, clean | ss_hot, fault |
+|---|---|---|---|---|
+| Sdd21 at 61 GHz, model (dB) | 18.32 | 14.31 | 14.46 | 9.90 |
+| Resonator centre (GHz) | 61.66 | 57.53 | 60.28 | 57.24 |
+| Loaded Q | 2.09 | 3.34 | 2.16 | 2.89 |
+| Noise figure at 61 GHz (dB) | 4.43 | 5.27 | 5.83 | 6.83 |
+| Two-tone IIP3 (dBm) | -10.40 | -7.54 | -8.24 | -6.01 |
+| Model against transistors at 61 GHz (dB) | 0.14 | 0.13 | 0.10 | 0.07 |
+
+The clean figures come from `signoff run signoff/ditvlna.toml` on the same tree. The fault lowers the gain that the model carries by 4.0 to 4.6 dB and moves its centre 3 to 4 GHz below the band.
