@@ -30,8 +30,8 @@ def read_sdd(runs, corner):
     return freq, sdd
 
 
-def read_nf(runs, corner):
-    path = runs / "noise" / corner / "noise.dat"
+def read_nf(runs, corner, bench="noise"):
+    path = runs / bench / corner / "noise.dat"
     rfmeas.progress(f"plots: reading {path}")
     _, freq, vectors = rfmeas.read_wrdata(str(path))
     return freq, rfmeas.noise_figure_db(rfmeas.need_vector(vectors, "inoise_spectrum", str(path)))
@@ -80,9 +80,57 @@ def read_corners(runs):
     curves = {}
     for corner in CORNERS:
         freq, sdd = read_sdd(runs, corner)
-        noise_freq, nf = read_nf(runs, corner)
+        # the model bench sweeps the transistors' noise from 40 to 80 GHz
+        noise_freq, nf = read_nf(runs, corner, bench="model")
         curves[corner] = (freq, sdd, noise_freq, nf)
     return curves
+
+
+def read_table(path, columns):
+    """Columns of a CSV file with a header line, refused when short or garbled."""
+    rfmeas.progress(f"plots: reading {path}")
+    if not path.is_file():
+        raise rfmeas.MeasurementError(f"{path}: file is missing")
+    try:
+        data = np.genfromtxt(path, delimiter=",", names=True, invalid_raise=True)
+    except ValueError as error:
+        raise rfmeas.MeasurementError(f"{path}: {error}") from error
+    missing = [name for name in columns if data.dtype.names is None or name not in data.dtype.names]
+    if missing or data.size < 2:
+        raise rfmeas.MeasurementError(f"{path}: needs columns {', '.join(columns)} and two rows at least")
+    values = [np.atleast_1d(data[name]) for name in columns]
+    if not all(np.isfinite(value).all() for value in values):
+        raise rfmeas.MeasurementError(f"{path}: a value is not a number")
+    return values
+
+
+def read_compression(path):
+    """Source level and transducer gain of the transistors' compression run."""
+    rfmeas.progress(f"plots: reading {path}")
+    if not path.is_file():
+        raise rfmeas.MeasurementError(f"{path}: file is missing")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise rfmeas.MeasurementError(f"{path}: {error}") from error
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise rfmeas.MeasurementError(f"{path}: expected four columns and two rows at least")
+    return data[:, 0], data[:, 3]
+
+
+def read_linearity(folder):
+    curves = {}
+    for corner in CORNERS:
+        transistor = read_compression(folder / "spec" / "model" / corner / "compression.dat")
+        single = read_table(folder / "linearity" / corner / "single_tone.csv", ["pin_dbm", "gain_db"])
+        two_tone = read_table(folder / "linearity" / corner / "two_tone.csv", ["tone_dbm", "iip3_dbm"])
+        curves[corner] = (transistor, single, two_tone)
+    return curves
+
+
+def read_spectrum(folder):
+    columns = ["freq_ghz", "transistor_s21_db", "model_s21_db", "transistor_nf_db", "model_nf_db"]
+    return {corner: read_table(folder / corner / "spectrum.csv", columns) for corner in CORNERS}
 
 
 def read_mismatch(values):
@@ -106,7 +154,8 @@ def datasheet_rf_curves(curves):
         span = (freq >= DATASHEET_SPAN[0]) & (freq <= DATASHEET_SPAN[1])
         gain_axis.plot(freq[span] / 1e9, rfmeas.db(sdd[span, 1, 0]), label=corner)
         match_axis.plot(freq[span] / 1e9, rfmeas.db(sdd[span, 0, 0]), label=corner)
-        noise_axis.plot(noise_freq / 1e9, nf, marker=".", label=corner)
+        span = (noise_freq >= DATASHEET_SPAN[0]) & (noise_freq <= DATASHEET_SPAN[1])
+        noise_axis.plot(noise_freq[span] / 1e9, nf[span], label=corner)
 
     # mark the limits
     gain_axis.axhline(12, color="k", lw=0.8)
@@ -140,21 +189,71 @@ def mismatch_curves(stages):
     save(figure, "ds_stage_currents.png")
 
 
+def linearity_curves(curves):
+    figure, (gain_axis, intercept_axis) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
+
+    # transistors' compression points against the model's sweep
+    for corner, ((levels, gains), (pin, model_gain), (tone, iip3)) in curves.items():
+        line, = gain_axis.plot(pin, model_gain, label=f"model {corner}")
+        gain_axis.plot(levels, gains, "o", ms=3.5, color=line.get_color())
+        intercept_axis.plot(tone, iip3, marker=".", color=line.get_color(), label=corner)
+
+    gain_axis.set(xlabel="available input power (dBm)", ylabel="transducer gain at 61 GHz (dB)",
+                  title="compression: transistors (dots), model (lines)")
+    gain_axis.grid(True, lw=0.3)
+    gain_axis.legend(fontsize=7)
+    intercept_axis.axhline(-10, color="k", lw=0.8)
+    intercept_axis.set(xlabel="input power a tone (dBm)", ylabel="IIP3 (dBm)",
+                       title="two-tone IIP3 of the model, 60.9 and 61.1 GHz")
+    intercept_axis.grid(True, lw=0.3)
+    intercept_axis.legend(fontsize=7)
+    save(figure, "ds_linearity.png")
+
+
+def spectrum_curves(curves):
+    figure, (gain_axis, noise_axis) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
+
+    # model (dashed) beside the transistors (solid)
+    for corner, (freq, transistor_s21, model_s21, transistor_nf, model_nf) in curves.items():
+        line, = gain_axis.plot(freq, transistor_s21, label=corner)
+        gain_axis.plot(freq, model_s21, "--", color=line.get_color())
+        noise_axis.plot(freq, transistor_nf, color=line.get_color(), label=corner)
+        noise_axis.plot(freq, model_nf, "--", color=line.get_color())
+
+    for axis in (gain_axis, noise_axis):
+        axis.axvspan(58, 64, color="0.9")
+        axis.grid(True, lw=0.3)
+        axis.legend(fontsize=7)
+    gain_axis.set(xlabel="frequency (GHz)", ylabel="Sdd21 (dB)", ylim=(-5, 25),
+                  title="Sdd21: transistors (solid), model (dashed)")
+    noise_axis.set(xlabel="frequency (GHz)", ylabel="NF (dB)", ylim=(0, 14),
+                   title="NF: transistors (solid), model (dashed)")
+    save(figure, "ds_model_spectrum.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--datasheet", action="store_true", help="write the datasheet's curves instead of the README's")
     parser.add_argument("--runs", default="build/signoff/ditvlna/spec", type=pathlib.Path,
-                        help="spec folder of a run that holds the sparam and noise benches at the four corners")
+                        help="spec folder of a run that holds the sparam, noise and model benches at the four corners")
     parser.add_argument("--mismatch", default="build/runs/mismatch/spec/values.csv", type=pathlib.Path,
                         help="values.csv of the 100-sample mismatch run (datasheet only)")
+    parser.add_argument("--linearity", default="build/runs/linearity", type=pathlib.Path,
+                        help="output folder of make linearity (datasheet only)")
+    parser.add_argument("--spectrum", default="build/runs/spectrum", type=pathlib.Path,
+                        help="output folder of make spectrum (datasheet only)")
     arguments = parser.parse_args()
 
     if arguments.datasheet:
         # Read every input before drawing, so that a missing file leaves no partial set.
         curves = read_corners(arguments.runs)
         stages = read_mismatch(arguments.mismatch)
+        linearity = read_linearity(arguments.linearity)
+        spectrum = read_spectrum(arguments.spectrum)
         datasheet_rf_curves(curves)
         mismatch_curves(stages)
+        linearity_curves(linearity)
+        spectrum_curves(spectrum)
     else:
         readme_curves(arguments.runs)
 

@@ -8,13 +8,15 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-OUTPUTS = ["ds_sdd21.png", "ds_sdd11.png", "ds_nf.png", "ds_stage_currents.png"]
+OUTPUTS = ["ds_sdd21.png", "ds_sdd11.png", "ds_nf.png", "ds_stage_currents.png", "ds_linearity.png",
+           "ds_model_spectrum.png"]
 
 
 def make_runs(folder, sparam="sparam_flat.dat", noise="noise_3db.dat"):
     runs = folder / "runs"
     for corner in CORNERS:
-        for bench, case, name in (("sparam", sparam, "sparam.dat"), ("noise", noise, "noise.dat")):
+        for bench, case, name in (("sparam", sparam, "sparam.dat"), ("noise", noise, "noise.dat"),
+                                  ("model", noise, "noise.dat")):
             target = runs / bench / corner
             target.mkdir(parents=True)
             shutil.copy(CASES / case, target / name)
@@ -30,10 +32,36 @@ def make_values(folder, samples=100):
     return path
 
 
-def run_plots(folder, runs, values):
+def make_linearity(folder):
+    linearity = folder / "linearity"
+    for corner in CORNERS:
+        model = linearity / "spec" / "model" / corner
+        model.mkdir(parents=True)
+        rows = [f"{level} 0.01 3.0 {18 - 0.01 * (level + 40) ** 2:.3f}" for level in (-40, -28, -22, -16)]
+        (model / "compression.dat").write_text("pin_dbm vin_amplitude port_gain transducer_gain_db\n" + "\n".join(rows) + "\n")
+        sweep = linearity / "linearity" / corner
+        sweep.mkdir(parents=True)
+        (sweep / "single_tone.csv").write_text("pin_dbm,gain_db\n-40,18.0\n-30,17.9\n-20,17.0\n")
+        (sweep / "two_tone.csv").write_text("tone_dbm,iip3_dbm\n-45,-10.0\n-35,-10.1\n-25,-10.5\n")
+    return linearity
+
+
+def make_spectrum(folder, text="freq_ghz,transistor_s21_db,model_s21_db,transistor_nf_db,model_nf_db\n"
+                               "40,0.0,12.0,10.0,4.4\n61,18.0,18.1,4.4,4.4\n80,12.0,14.0,5.0,4.4\n"):
+    spectrum = folder / "spectrum"
+    for corner in CORNERS:
+        (spectrum / corner).mkdir(parents=True)
+        (spectrum / corner / "spectrum.csv").write_text(text)
+    return spectrum
+
+
+def run_plots(folder, runs, values, linearity=None, spectrum=None):
     print(f"  plots: runs {runs.name}, mismatch {values.name}", flush=True)
     (folder / "doc" / "img").mkdir(parents=True, exist_ok=True)
-    return subprocess.run([sys.executable, str(SCRIPT), "--datasheet", "--runs", str(runs), "--mismatch", str(values)],
+    linearity = linearity or (folder / "linearity" if (folder / "linearity").exists() else make_linearity(folder))
+    spectrum = spectrum or (folder / "spectrum" if (folder / "spectrum").exists() else make_spectrum(folder))
+    return subprocess.run([sys.executable, str(SCRIPT), "--datasheet", "--runs", str(runs), "--mismatch", str(values),
+                           "--linearity", str(linearity), "--spectrum", str(spectrum)],
                           cwd=folder, capture_output=True, text=True)
 
 
@@ -56,7 +84,7 @@ def test_missing_run_folder_fails(tmp_path):
 
 def test_missing_corner_fails(tmp_path):
     runs = make_runs(tmp_path)
-    shutil.rmtree(runs / "noise" / "ff_cold")
+    shutil.rmtree(runs / "sparam" / "ff_cold")
     done = run_plots(tmp_path, runs, make_values(tmp_path))
     assert done.returncode != 0
     assert "ff_cold" in done.stderr
@@ -79,4 +107,37 @@ def test_missing_mismatch_fails_before_drawing(tmp_path):
 def test_short_mismatch_run_fails(tmp_path):
     done = run_plots(tmp_path, make_runs(tmp_path), make_values(tmp_path, samples=10))
     assert done.returncode != 0
+    assert written(tmp_path) == []
+
+
+def test_missing_linearity_sweep_fails(tmp_path):
+    linearity = make_linearity(tmp_path)
+    (linearity / "linearity" / "ss_cold" / "two_tone.csv").unlink()
+    done = run_plots(tmp_path, make_runs(tmp_path), make_values(tmp_path), linearity=linearity)
+    assert done.returncode != 0
+    assert "ss_cold" in done.stderr and "file is missing" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_missing_transistor_compression_fails(tmp_path):
+    linearity = make_linearity(tmp_path)
+    (linearity / "spec" / "model" / "tt" / "compression.dat").unlink()
+    done = run_plots(tmp_path, make_runs(tmp_path), make_values(tmp_path), linearity=linearity)
+    assert done.returncode != 0
+    assert written(tmp_path) == []
+
+
+def test_garbled_spectrum_fails(tmp_path):
+    spectrum = make_spectrum(tmp_path, text="freq_ghz,transistor_s21_db\n40,abc\n61,18\n")
+    done = run_plots(tmp_path, make_runs(tmp_path), make_values(tmp_path), spectrum=spectrum)
+    assert done.returncode != 0
+    assert written(tmp_path) == []
+
+
+def test_model_noise_missing_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    shutil.rmtree(runs / "model" / "ss_hot")
+    done = run_plots(tmp_path, runs, make_values(tmp_path))
+    assert done.returncode != 0
+    assert "ss_hot" in done.stderr
     assert written(tmp_path) == []

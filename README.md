@@ -48,8 +48,10 @@ Every figure below comes from one `signoff run signoff/ditvlna.toml` of this tre
 | VB settling after an MSB step (ns) | below 350 | 134 | 193 | 274 | 113 |
 | Comparator threshold, ramp against static (LSB) | below 0.1 | 0.060 | | 0.030 | |
 | CMRR at 61 GHz (dB), stretch | at least 10 | 42.2 | 41.4 | 41.3 | 42.6 |
+| Model against transistors, Sdd21 at 61 GHz (dB) | at most 1 | 0.137 | 0.098 | 0.114 | 0.180 |
+| Two-tone IIP3 of the model (dBm), stretch | at least -10 | -10.40 | -8.24 | -9.55 | -12.45 |
 
-The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs. The comparator row applies at tt and ss_cold, where the design review asks for it. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks, and at least 1.34 above 20 GHz.
+The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs, on the RTL and on the netlist routed by the kit's stock OpenROAD flow. The routed block has no routing, DRC or antenna violation, and its worst slack with a 5 % derate is 0.447 ns at the slow corner and 0.188 ns at the fast one (both hold). The Verilog-A model's rows come from the `model` testbench, which fits the model at each corner to simulations of the transistors that it runs itself. IIP3 misses the stretch row's -10 dBm at tt and ff_cold, where the transistors compress 1 dB at -20.3 and -22.0 dBm of available power. The comparator row applies at tt and ss_cold, where the design review asks for it. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks, and at least 1.34 above 20 GHz.
 
 ![Sdd21, Sdd11 and noise figure at the four corners](doc/img/rf_corners.png)
 
@@ -90,22 +92,25 @@ The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um finge
 
 ## Getting started
 
-The project needs the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, and a Python with KLayout's module, taken from `PYTHON_EXE`) and `signoff`, the project's sign-off command. The Python packages (numpy, scikit-rf 2.3, scipy, pytest, matplotlib) are installed by the Makefile itself. Two commands set up and run everything on a fresh machine:
+The project needs the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, OpenVAF, OpenROAD with Yosys and the stock OpenROAD flow under `FLOW_HOME`, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and a Python with KLayout's module, taken from `PYTHON_EXE`) and `signoff`, the project's sign-off command. The Python packages (numpy, scikit-rf 2.3, scipy, pytest, matplotlib) are installed by the Makefile itself. Two commands set up and run everything on a fresh machine:
 
 ```
 make main    # whole circuit at the typical corner, prints its figures
 make test    # layout, unit tests, then signoff run on every configuration in signoff/
 ```
 
-Only a final line of `SIGNOFF PASS` from `signoff run` means the macro is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are still open. CI prints that list.
+Only a final line of `SIGNOFF PASS` from `signoff run` means the macro is signed off. CI prints `signoff/pending`, which lists what is still open.
 
 While you work on one block, run its bench at one corner, for example `signoff sim signoff/ditvlna.toml sparam --corner tt`.
 
-Two targets run records that are too long for CI. Their results are written down in the design notes and in `doc/crossings.md`:
+These targets run records that are too long for CI. Their results are written down in the datasheet, the design notes and `doc/crossings.md`:
 
 ```
 make mismatch    # 100 fixed-seed mismatch samples of the self-trim at tt
 make crossings   # the shortest testbench of each block at nine crossings of the ranges
+make linearity   # P1dB and IIP3 of the model over input power at the four corners
+make spectrum    # gain and NF of the model and the transistors from 40 to 80 GHz
+make flow        # the trim logic through the stock OpenROAD flow, into build/flow
 ```
 
 ## Blocks
@@ -124,8 +129,10 @@ make crossings   # the shortest testbench of each block at nine crossings of the
 | `sense` | `ip/sense.sp` | matched Rref and Rrep with their node capacitors |
 | `comparator` | `ip/comparator.sp` | preamplifier, StrongARM, SR latch |
 | `trim_sar` | `rtl/trim_sar.sv` | successive-approximation trim, four clock periods per bit |
+| `ditvlna` model | `model/ditvlna.va` | Verilog-A behavioural model under OpenVAF, fitted by the `model` testbench |
+| `trim_sar` layout | `flow/` | the kit's stock OpenROAD flow and its checks (trim logic guide, doc/flow.md) |
 
-Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction holds capacitance only. Planted faults in `tests/faults/` wind T1 with positive coupling, which the `s11` row catches, and draw the outer neutralisation rows to the wrong base, which the `core` bench's `q2_isolation` row catches.
+Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction holds capacitance only. Four planted faults in `tests/faults/` are each caught by `signoff run`. T1 wound with positive coupling fails the `s11` row. T2's primary halves coupled with the wrong sign fail `s21_band`, and they move the behavioural model's fitted gain down by 4.0 to 4.6 dB and its centre 3 to 4 GHz below the band (design note "Planted circuit fault in T2"). The outer neutralisation rows drawn to the wrong base fail the `core` bench's `q2_isolation` row, and a search in `rtl/trim_sar.sv` that ends one bit early fails the logic testbench.
 
 ## Ports
 
@@ -143,4 +150,4 @@ Coils and transformers are lumped half-windings with every coupling, a series re
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. The behavioural Verilog-A model, the OpenROAD flow of the trim logic and the planted logic and model faults are not done yet, and the transformers are lumped models until a later step draws them. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
+`signoff/pending` lists what is not built or not met. The transformers are lumped models until a later step draws them. Outside CI, stage 1 misses the 5 % row in one of 100 mismatch samples, and the comparator's threshold row misses at the three fast and hot crossings. The stretch row for IIP3 is missed at tt and ff_cold. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.

@@ -85,13 +85,13 @@ Every figure below comes from one `signoff run signoff/ditvlna.toml`, on the ext
 | Trim logic bench, failed checks | 0 | 0 | | | | logic, RTL in Icarus |
 | Trim logic reset test, unknown output bits | 0 | 0 | | | | logic, RTL in Icarus |
 
-The comparator row applies at tt and ss_cold, and the logic rows at tt only, because no process corner bears on an RTL simulation. The sparam and noise figures were repeated exactly by `signoff sim signoff/ditvlna.toml sparam noise --corner tt,ss_hot,ss_cold,ff_cold --out build/runs/ds -j 2`, the run that the curves below are drawn from. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks.
+The comparator row applies at tt and ss_cold, and the logic rows at tt only, because no process corner bears on an RTL simulation. The rows of the behavioural model and of the trim logic's layout are given in their own sections below. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks.
 
 One npn13G2 unit at 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
 ## Curves
 
-The curves are drawn by `python3 doc/plots.py --datasheet --runs build/runs/ds/spec` from the sparam and noise run folders of the `signoff sim` command above, on the extracted core. The grey band is 58 to 64 GHz and the black line is the specification's limit.
+The curves are drawn by `python3 doc/plots.py --datasheet` from the run folders of the `signoff run` above (the `sparam` testbench for Sdd21 and Sdd11, and the transistors' noise run of the `model` testbench, which sweeps 40 to 80 GHz), of `make linearity`, `make spectrum` and `make mismatch`, all on the extracted core. The grey band is 58 to 64 GHz and the black line is the specification's limit.
 
 ![Sdd21 at the four corners](img/ds_sdd21.png)
 ![Sdd11 at the four corners](img/ds_sdd11.png)
@@ -100,7 +100,7 @@ The gain peaks between 51.75 and 53.25 GHz at every corner, below the band, and 
 
 ![Noise figure at the four corners](img/ds_nf.png)
 
-The noise testbench sweeps 58 to 64 GHz only, so the noise figure is drawn over the band alone. It comes from .noise at the trimmed operating point, with the source noise referred to 290 K.
+The noise figure comes from .noise at the trimmed operating point, with the source noise referred to 290 K. It rises below the band, where the gain falls, and stays within 0.2 dB of its in-band value up to 70 GHz.
 
 ## Stage currents over mismatch
 
@@ -134,14 +134,66 @@ The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation du
 - T1, T2 and the output coil are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz, an estimated capacitance to substrate and the estimated inductance of each feed from the core. Their drawn versions and the check against these models are a later step.
 - The core's extraction holds capacitance only. Route inductance inside the core is counted in the feeds of the lumped blocks, and the extracted capacitors do not follow the capacitor corner.
 - The noise figure comes from .noise at the trimmed operating point, so it is an estimate. ngspice has no periodic noise analysis. The comparator clock stops at DONE, so no clock edge reaches the bias while the amplifier runs, but the CLK input buffer and the logic still switch if you keep CLK running.
-- No large-signal figure is simulated on the transistors yet. The `top` testbench applies one 61 GHz tone at -40 dBm.
+- Compression is simulated on the transistors at 61 GHz only, over the first 0.6 ns of each tone from the trimmed operating point, so a slow shift of the bias under a large signal is not included. Intermodulation is simulated on the model alone.
 - Mismatch was run at tt only, over 100 fixed seeds. Nine crossings of the supply, temperature and process ranges were run outside CI on the shortest testbench of each block. The comparator's threshold row is missed at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %.
 - The macro contains no pads and no ESD devices.
 
 ## Behavioural model
 
-This section is not written yet. It will describe the Verilog-A model of the amplifier under OpenVAF: its ports, the ddt resonator whose gain, centre and Q are fitted from the transistors' Sdd21 at each corner, its white noise and its cubic term fitted from transistor compression. It will give the model's Sdd21 at 61 GHz against the transistors (row `model_s21`, within 1 dB at the same corner), the two-tone IIP3 (stretch row `iip3`, at least -10 dBm), the transistors' noise figure from 40 to 80 GHz, and the range of frequency and level over which you can use the model.
+`model/ditvlna.va` is a Verilog-A model of the amplifier for receiver-level simulation, compiled by OpenVAF (`make all` writes `build/model/ditvlna.osdi`, which ngspice loads with `osdi`). It is a differential two-port with the pins inp, inn, outp and outn, and every parameter is an instance parameter.
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| rin | input resistance across inp and inn | the real part of the input impedance that gives the transistors' Sdd11 at 61 GHz |
+| vn | noise voltage density added to the input voltage (V/sqrt(Hz)) | the transistors' NF at 61 GHz |
+| c3 | cubic term, y = x - c3 x^3 on the input voltage, held flat beyond its turning point | the transistors' gain compression at 61 GHz |
+| f0, q | centre and loaded Q of a parallel resonator written with ddt | the 3 dB edges of the transistors' Sdd21, f0 = sqrt(fL fH) and Q = f0 / (fH - fL) |
+| gain | resonator voltage to open-circuit output voltage | least squares on Sdd21 in dB from 58 to 64 GHz |
+| rout | output resistance across outp and outn | the transistors' Sdd22 at 61 GHz with the 30 fF load removed |
+
+The `model` testbench fits the model afresh at each corner, from simulations of the transistors that it runs itself: the trim search and S-parameters of the `sparam` testbench, the noise figure from 40 to 80 GHz, and a 61 GHz single tone at seven levels from -40 to -13 dBm. It then runs the model in ngspice for its Sdd21 and noise at 61 GHz and a two-tone test at 60.9 and 61.1 GHz, 15 dB below the transistors' P1dB. The fitted parameters of a run are written to `model.json` in its folder, so you can take them for your own testbench. Take the corner you design for, because the gain spans 14.4 to 21.2 dB over the four corners.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Sdd21 at 61 GHz, transistors (dB) | | 18.18 | 14.36 | 16.82 | 21.15 |
+| Sdd21 at 61 GHz, model (dB) | | 18.32 | 14.46 | 16.93 | 21.33 |
+| Model against transistors at 61 GHz (dB) | at most 1 | 0.137 | 0.098 | 0.114 | 0.180 |
+| Input P1dB, transistors (dBm) | | -20.26 | -18.04 | -19.37 | -21.99 |
+| Input P1dB, model (dBm) | | -19.96 | -17.82 | -19.11 | -21.98 |
+| Two-tone IIP3, model (dBm), stretch | at least -10 | -10.40 | -8.24 | -9.55 | -12.45 |
+| f0 (GHz), Q | | 61.66, 2.09 | 60.28, 2.16 | 60.55, 2.12 | 63.00, 2.08 |
+| rin, rout (ohm) | | 70.4, 162.8 | 81.3, 164.3 | 71.2, 158.7 | 62.4, 155.5 |
+
+The first, second, third, sixth and last two rows come from the `model` testbench in the `signoff run` of the performance table. The model's P1dB comes from `make linearity`, which runs the `model` testbench at the four corners and sweeps the model with one tone from -40 dBm to 5 dB past the transistors' P1dB, and with two tones from -45 to -25 dBm a tone. Power levels are the available power from the 100 ohm differential source, per tone for two tones. All transistor figures are on the extracted core.
+
+IIP3 misses the stretch row's -10 dBm at tt and ff_cold, the corners with the most gain. The cubic term is fitted from the transistors' own compression, and IIP3 lies 9.6 dB above their P1dB, as for any cubic. The row gates nothing and is listed as an open item.
+
+![Compression of the transistors and the model, and the model's IIP3](img/ds_linearity.png)
+
+![Sdd21 and NF of the model beside the transistors, 40 to 80 GHz](img/ds_model_spectrum.png)
+
+The second plot comes from `make spectrum`, which sets the model's curves beside the transistors' from the same runs of `make linearity`. Use the model within these limits:
+
+- The gain follows the transistors within 0.37 dB from 58 to 64 GHz at tt, ss_hot and ss_cold, and within 0.87 dB at ff_cold, whose passband has a hump at either end. One resonator falls far more slowly than the amplifier's three tanks. At tt the model is 2.2 dB low at 50 GHz, 2.4 dB low at 70 GHz and 12.7 dB high at 40 GHz, so the model overstates what reaches the mixer from far out of band.
+- The noise is white, so the NF is that of the transistors at 61 GHz at every frequency. Inside the band the transistors differ from it by at most 0.14 dB, and at 50 GHz they are 1.5 dB worse.
+- The input is a plain resistance, so Sdd11 has the right magnitude at 61 GHz but not its phase or its slope over frequency, and the input does not change under drive.
+- The pins have no common-mode path. Give each pin a DC path in your testbench, as the ports of the S-parameter and tone decks do.
+- The model holds no bias, supply, start-up or trim. It stands for the amplifier after DONE has risen.
 
 ## Trim logic implementation
 
-This section is not written yet. It will describe `trim_sar` as it goes through the kit's stock OpenROAD flow: its cells and area, routing violations (row `flow_routing`) and the worst slack at the slow and fast corners with a 5 % derate (rows `flow_slack_slow` and `flow_slack_fast`).
+`trim_sar` goes through the kit's stock OpenROAD flow (`flow/run.sh`, settings in `flow/config.mk`, constraints in `flow/trim_sar.sdc`). The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and the script then checks the routed block in the `flow` testbench.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing, DRC and antenna violations | at most 0 | 0 |
+| Worst setup or hold slack, slow corner, 5 % derate (ns) | at least 0 | 0.447 (hold) |
+| Worst setup or hold slack, fast corner, 5 % derate (ns) | at least 0 | 0.188 (hold) |
+| Logic testbench failures on the routed netlist | at most 0 | 0 |
+| Unknown outputs after reset on the routed netlist | at most 0 | 0 |
+
+These figures come from the `flow` testbench in the same `signoff run`. The block holds 99 cells without fill, with 1433 um2 of cell area, in a core of 104.64 x 105.84 um. Timing is judged on the flow's own RC extraction, one corner at a time. The gate-level runs in Icarus check function and reset, not delays, because Icarus ignores the cell models' timing blocks.
+
+![Routed trim logic](img/trim_sar_layout.png)
+
+The constraints take RST_N to be released 10 to 25 ns after a rising CLK edge, as the testbenches release it. The logic has no reset synchroniser, so your RST_N driver must keep to that window. The flow's minimal KLayout deck reports only density and fill rules on the routed block, which the chip's fill must meet. The trim logic guide (doc/flow.md) gives the settings and checks in full.
