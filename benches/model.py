@@ -74,17 +74,9 @@ def compression_deck(header, netlist, code):
     if count != 1:
         raise fit.MeasurementError("benches/sparam.sp has no single '.param bit5=' line")
 
-    runs = []
-    for index, level in enumerate(COMPRESSION_DBM):
-        runs += [f"alterparam emf = {fit.emf_amplitude(level):.9g}",
-                 "reset",
-                 "save SP SN INP INN OUTP OUTN",
-                 f"tran {COMPRESSION_STEP:g} {COMPRESSION_STOP:g} 0 {COMPRESSION_STEP:g}",
-                 "let vout = v(OUTP) - v(OUTN)",
-                 "let vin = v(INP) - v(INN)",
-                 "let vsrc = v(SP) - v(SN)",
-                 f"wrdata compression_{index}.dat vout vin vsrc",
-                 "destroy all"]
+    runs = sim.level_runs(COMPRESSION_DBM, "SP SN INP INN OUTP OUTN",
+                          {"vout": "v(OUTP) - v(OUTN)", "vin": "v(INP) - v(INN)", "vsrc": "v(SP) - v(SN)"},
+                          "compression", COMPRESSION_STEP, COMPRESSION_STOP)
     return transistor_deck(circuit, header, netlist, "ditvlna compression at 61 GHz") + f"""
 * 61 GHz tone, 100 ohm differential source
 .param emf=0

@@ -91,16 +91,8 @@ def main():
              "|---|---|---|---|---|---|"]
     table += [f"| {corner} | {values[0]:.2f} | {values[1]:.2f} | {values[2]:.2f} | {values[3]:.2f} | "
               f"{values[4]:.2f} |" for corner, *values in rows]
-    path = os.path.join(runs, "linearity.md")
-    with open(path, "w") as handle:
-        handle.write("\n".join(table) + "\n")
-    print("\n".join(table))
-    sim.progress(f"linearity: table in {path}")
+    sim.write_table(os.path.join(runs, "linearity.md"), table, "linearity")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.rfmeas.main_guard(main)

@@ -72,6 +72,28 @@ def run_deck(folder, name, text, outputs):
     return text
 
 
+def write_table(path, lines, tag):
+    """Write a record table, print it and say where it went."""
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    progress(f"{tag}: table in {path}")
+
+
+def level_runs(levels_dbm, saved, vectors, data_prefix, step, stop):
+    """Control lines of one transient a level, each writing DATA_PREFIX_K.dat."""
+    lines = []
+    for index, level in enumerate(levels_dbm):
+        lines += [f"alterparam emf = {fit.emf_amplitude(level):.9g}",
+                  "reset",
+                  f"save {saved}",
+                  f"tran {step:g} {stop:g} 0 {step:g}"]
+        lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
+        lines += [f"wrdata {data_prefix}_{index}.dat {' '.join(vectors)}",
+                  "destroy all"]
+    return lines
+
+
 # Model decks
 
 def instance(params):
@@ -142,16 +164,8 @@ def tone_deck(params, frequencies, levels_dbm, tstop, maxstep, data_prefix):
             sources.append(f"v{side}{index} {previous} {after} dc 0 "
                            f"sin(0 {{{sign}*emf/2}} {frequency:.12g})")
             previous = after
-    runs = []
-    for index, level in enumerate(levels_dbm):
-        runs += [f"alterparam emf = {fit.emf_amplitude(level):.9g}",
-                 "reset",
-                 "save SP SN OUTP OUTN",
-                 f"tran {maxstep:g} {tstop:g} 0 {maxstep:g}",
-                 "let vout = v(OUTP) - v(OUTN)",
-                 "let vsrc = v(SP) - v(SN)",
-                 f"wrdata {data_prefix}_{index}.dat vout vsrc",
-                 "destroy all"]
+    runs = level_runs(levels_dbm, "SP SN OUTP OUTN",
+                      {"vout": "v(OUTP) - v(OUTN)", "vsrc": "v(SP) - v(SN)"}, data_prefix, maxstep, tstop)
     return f"""ditvlna model tones
 {instance(params)}
 .param emf=0

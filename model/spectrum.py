@@ -68,16 +68,8 @@ def main():
         lines += [f"| {row[0]:g} | {row[1]:.2f} | {row[2]:.2f} | {row[3]:.2f} | {row[4]:.2f} |"
                   for row in rows]
         lines.append("")
-    path = os.path.join(out, "spectrum.md")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-    print("\n".join(lines))
-    sim.progress(f"spectrum: table in {path}")
+    sim.write_table(os.path.join(out, "spectrum.md"), lines, "spectrum")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except fit.MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    fit.rfmeas.main_guard(main)
