@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "doc" / "plots.py"
 CASES = ROOT / "tests" / "cases"
@@ -82,12 +84,13 @@ def test_missing_run_folder_fails(tmp_path):
     assert written(tmp_path) == []
 
 
-def test_missing_corner_fails(tmp_path):
+@pytest.mark.parametrize("bench, corner", [("sparam", "ff_cold"), ("model", "ss_hot")])
+def test_missing_corner_fails(tmp_path, bench, corner):
     runs = make_runs(tmp_path)
-    shutil.rmtree(runs / "sparam" / "ff_cold")
+    shutil.rmtree(runs / bench / corner)
     done = run_plots(tmp_path, runs, make_values(tmp_path))
     assert done.returncode != 0
-    assert "ff_cold" in done.stderr
+    assert corner in done.stderr
     assert written(tmp_path) == []
 
 
@@ -131,13 +134,4 @@ def test_garbled_spectrum_fails(tmp_path):
     spectrum = make_spectrum(tmp_path, text="freq_ghz,transistor_s21_db\n40,abc\n61,18\n")
     done = run_plots(tmp_path, make_runs(tmp_path), make_values(tmp_path), spectrum=spectrum)
     assert done.returncode != 0
-    assert written(tmp_path) == []
-
-
-def test_model_noise_missing_fails(tmp_path):
-    runs = make_runs(tmp_path)
-    shutil.rmtree(runs / "model" / "ss_hot")
-    done = run_plots(tmp_path, runs, make_values(tmp_path))
-    assert done.returncode != 0
-    assert "ss_hot" in done.stderr
     assert written(tmp_path) == []
