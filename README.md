@@ -88,7 +88,7 @@ The `core` bench measures stage 2's differential reverse isolation at 61 GHz on 
 
 One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
-The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the last CI run, `.ci/run` on a clean clone of commit cea2ce8 with an empty HOME took 807 s. One `top` run took at most 285 s there, because its fourteen runs share the machine's eight cores with the other benches, and it prints each deck bench's longest run and its own wall time. From their run folders, the `model` testbench took at most 110 s a corner and the `flow` testbench 62 s.
+The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the last CI run, `.ci/run` on a clean clone of commit cea2ce8 with an empty HOME took 807 s. One `top` run took at most 285 s there, because its fourteen runs share the machine's eight cores with the other benches. `.ci/run` prints each deck bench's longest run and its own wall time. From their run folders, the `model` testbench took at most 110 s a corner and the `flow` testbench 62 s.
 
 ## Getting started
 
