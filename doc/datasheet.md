@@ -164,7 +164,7 @@ The `model` testbench fits the model afresh at each corner, from simulations of 
 | f0 (GHz), Q | | 61.66, 2.09 | 60.28, 2.16 | 60.55, 2.12 | 63.00, 2.08 |
 | rin, rout (ohm) | | 70.4, 162.8 | 81.3, 164.3 | 71.2, 158.7 | 62.4, 155.5 |
 
-The first, second, third, sixth and last two rows come from the `model` testbench in the `signoff run` of the performance table. The model's P1dB comes from `make linearity`, which runs the `model` testbench at the four corners and sweeps the model with one tone from -40 dBm to 5 dB past the transistors' P1dB, and with two tones from -45 to -25 dBm a tone. Power levels are the available power from the 100 ohm differential source, per tone for two tones. All transistor figures are on the extracted core.
+Every row but the model's P1dB comes from the `model` testbench in the `signoff run` of the performance table. The model's P1dB comes from `make linearity`, which runs the `model` testbench at the four corners and sweeps the model with one tone from -40 dBm to 5 dB past the transistors' P1dB, and with two tones from -45 to -25 dBm a tone. Power levels are the available power from the 100 ohm differential source, per tone for two tones. All transistor figures are on the extracted core.
 
 IIP3 misses the stretch row's -10 dBm at tt and ff_cold, the corners with the most gain. The cubic term is fitted from the transistors' own compression, and IIP3 lies 9.6 dB above their P1dB, as for any cubic. The input pair runs at 0.5 mA a side, and with a match its signal current reaches that at about -19 dBm of available power, so stage 1 compresses first, with stage 2 as early at ff_cold (design note "Model IIP3 below the stretch aim"). The row gates nothing and is listed as an open item.
 
