@@ -196,4 +196,4 @@ These figures come from the `flow` testbench in the same `signoff run`. The bloc
 
 ![Routed trim logic](img/trim_sar_layout.png)
 
-The constraints take RST_N to be released 10 to 25 ns after a rising CLK edge, as the testbenches release it. The logic has no reset synchroniser, so your RST_N driver must keep to that window. The flow's minimal KLayout deck reports only density and fill rules on the routed block, which the chip's fill must meet. The trim logic guide (doc/flow.md) gives the settings and checks in full.
+The constraints take RST_N to be released 10 to 25 ns after a rising CLK edge, as the testbenches release it. The logic has no reset synchroniser, so your RST_N driver must keep to that window. The flow's minimal KLayout deck reports only density and fill rules on the routed block, which the chip's fill must meet. The guide [Trim logic layout](flow.md) gives the settings and checks in full.
