@@ -22,7 +22,7 @@ Where the estimate falls under the allowance of the architecture's Budgets (8 fF
 
 Capacitance per micrometre comes from the kit's Magic extraction table (area, fringe and sidewall terms for each metal). Each line counts its area and outer fringe to the substrate, half a fringe on the side that faces its pair, and twice its sidewall coupling to the pair, because the differential signal sees the coupling capacitance doubled. A via stack from Metal1 to Metal3 counts 0.15 fF, and one to TopMetal1 counts 0.6 fF. The resulting figures are 93 aF/um for a Metal3 row line, 84 to 91 aF/um for Metal5 and 142 aF/um for TopMetal1. Common mode sees only the ground part (about 60 %), so the loads are slightly pessimistic for common mode.
 
-Inductance is taken as 1 pH per micrometre of route. Q1's nets are single routes from the centre, so the whole length counts. The Q2 nets are distributed: each row line carries a third of the current and is tapped along its length, so it counts a third of its length (19 pH), and the three branches and the bar in parallel give about 10 pH, plus 10 pH for the feed. Each feed has the same Q of 12 at 61 GHz as the windings. A 10 um feed on TopMetal2 adds about 1 fF, which is left inside the blocks' substrate estimates (5 and 6 fF at each winding end) rather than added.
+Inductance is taken as 1 pH per micrometre of route. Q1's nets are single routes from the centre, so the whole length counts. The Q2 nets are distributed: each row line carries a third of the current and is tapped along its length, so it counts a third of its length (19 pH), and the three branches and the bar in parallel give about 10 pH, plus 10 pH for the feed. Each feed has the same Q of 12 at 61 GHz as the windings, and a DC resistance of its own length on TopMetal2 (design note "Lumped windings' DC resistance"). A 10 um feed on TopMetal2 adds about 1 fF, which is left inside the blocks' substrate estimates (5 and 6 fF at each winding end) rather than added.
 
 ## Sensitivity
 
