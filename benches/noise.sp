@@ -7,10 +7,18 @@ ditvlna noise bench
 x1 INP INN OUTP OUTN VCC1 VCC2 VDD 0 IREF CLKC DEC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 HALF ditvlna_analog
 
 * supplies and reference
-vcc1 VCC1 0 dc {vdd}
-vcc2 VCC2 0 dc {vdd}
-vdd VDD 0 dc {vdd}
+vcc1 VCC1S 0 dc {vdd}
+vcc2 VCC2S 0 dc {vdd}
+vdd VDDS 0 dc {vdd}
 iref 0 IREF dc 50u
+
+* package and board, 0.5 nH and 0.3 ohm a supply pin, noiseless as the source
+lvcc1 VCC1S VCC1L 0.5n
+rvcc1 VCC1L VCC1 0.3 noisy=0
+lvcc2 VCC2S VCC2L 0.5n
+rvcc2 VCC2L VCC2 0.3 noisy=0
+lvdd VDDS VDDL 0.5n
+rvdd VDDL VDD 0.3 noisy=0
 
 * comparator clock held low, code and half-LSB from the bench
 vclkc CLKC 0 dc 0

@@ -11,9 +11,17 @@ ditvlna whole circuit: power-up, self-trim and a 61 GHz tone
 x1 INP INN OUTP OUTN VCC1 VCC2 VDD 0 IREF CLK RST_N DONE ditvlna
 
 * supplies ramp up from zero, one source a pin
-vcc1 VCC1 0 pwl(0 0 {trise} {vdd})
-vcc2 VCC2 0 pwl(0 0 {trise} {vdd})
-vdd VDD 0 pwl(0 0 {trise} {vdd})
+vcc1 VCC1S 0 pwl(0 0 {trise} {vdd})
+vcc2 VCC2S 0 pwl(0 0 {trise} {vdd})
+vdd VDDS 0 pwl(0 0 {trise} {vdd})
+
+* package and board, 0.5 nH and 0.3 ohm a supply pin
+lvcc1 VCC1S VCC1L 0.5n
+rvcc1 VCC1L VCC1 0.3
+lvcc2 VCC2S VCC2L 0.5n
+rvcc2 VCC2L VCC2 0.3
+lvdd VDDS VDDL 0.5n
+rvdd VDDL VDD 0.3
 
 * bench reference
 iref 0 IREF pwl(0 0 {trise} 50u)
@@ -58,8 +66,11 @@ let stage2_ma = -i2 * 1e3
 let stage1_error_pct = 100 * (stage1_ma / 1.0 - 1)
 let stage2_error_pct = 100 * (stage2_ma / 10 - 1)
 let trim_error_pct = max(abs(stage1_error_pct), abs(stage2_error_pct))
+* power at the pins, so the package's drop is left out
+meas tran vpin1 find v(VCC1) at=$&tread
+meas tran vpin2 find v(VCC2) at=$&tread
 meas tran vsupply find v(VDD) at=$&tread
-let power_mw = -(i1 + i2 + i3) * vsupply * 1e3
+let power_mw = -(i1 * vpin1 + i2 * vpin2 + i3 * vsupply) * 1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 echo "stage1_error_pct = $&stage1_error_pct"

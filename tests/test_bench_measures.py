@@ -127,6 +127,14 @@ def test_top_power_and_tone(tmp_path):
     assert tone_gain(tmp_path) == pytest.approx(20 * math.log10(4.0), abs=0.1)
 
 
+def test_top_power_at_the_pins(tmp_path):
+    figures = run_deck(top_deck("1m", "100m", 32, 4.0), tmp_path, "top")
+    # each pin sits below 1.2 V by its current times the bench's 0.3 ohm
+    power = sum(current * (1.2 - 0.3 * current) for current in (1e-3, 100e-3, 1e-3)) * 1e3
+    print(f"  bench measures: power {figures['power_mw']:.3f} against {power:.3f} mW")
+    assert figures["power_mw"] == pytest.approx(power, rel=0.002)
+
+
 def test_top_without_tone_data_fails(tmp_path):
     run_deck(top_deck("1m", "10m", 32, 4.0), tmp_path, "top")
     (tmp_path / "tone.dat").write_text(" time vout vsrc\n 0 0\n")
