@@ -20,6 +20,8 @@ xcbt1 BT1 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
 * T2 interstage
 xt2 C1P C1N PT2 B2P B2N ST2 VSS xfmr_inter
 xrpt2 PT2 VCC1 VSS rsil w=10u l=17.3u  ; 13 ohm, damps common mode at 13 mV drop, 29 contacts carry 8.7 mA
+xcdt2 VCC1 DT2 cap_cmim w=40u l=40u  ; 2.4 pF local decoupling behind the tap resistor
+xrdt2 DT2 VSS VSS rsil w=4u l=5u  ; 11 ohm, damps the decoupling against the supply pin's inductance
 xrst2 ST2 VB VSS rsil w=2u l=13u  ; 50 ohm, damps common mode, 0.7 mV of base current drop
 xrdst2 ST2 SD2 VSS rsil w=2u l=3u  ; 15 ohm, damps stage 2's common mode near 73 GHz, where TAP2's wiring shorts the emitter resistors
 xcst2 SD2 VSS cap_cmim w=36u l=36u  ; 2 pF base-tap bypass
@@ -29,4 +31,6 @@ xcs2 B2P B2N cap_cmim w=2.15u l=2.15u  ; 7.3 fF fixed share of the interstage ta
 * output coil
 xlo OUTP OUTN TO VSS coil_out
 xrto TO VCC2 VSS rsil w=20u l=8.4u  ; 3.4 ohm, 34 mV at 10 mA, 58 contacts carry 17 mA
+xcdto VCC2 DTO cap_cmim w=40u l=40u  ; 2.4 pF local decoupling behind the tap resistor
+xrdto DTO VSS VSS rsil w=4u l=5u  ; 11 ohm, damps the decoupling against the supply pin's inductance
 .ends ditvlna_rf
