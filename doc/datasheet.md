@@ -131,7 +131,8 @@ The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation du
 
 ## Limits of the simulation
 
-- T1, T2 and the output coil are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz, an estimated capacitance to substrate and the estimated inductance of each feed from the core. Their drawn versions and the check against these models are a later step.
+- T1, T2 and the output coil are lumped half-windings with every coupling, the DC resistance of the drawn length, a loss section for Q = 12 at 61 GHz that carries no DC, an estimated capacitance to substrate and the estimated inductance of each feed from the core. Their drawn versions and the check against these models are a later step.
+- The testbenches feed VCC1, VCC2 and VDD through 0.5 nH and 0.3 ohm each, for the package and the board. The macro carries 2.4 pF of decoupling in series with 11 ohm on each of VCC1 and VCC2, and none on VDD. A supply network with more inductance than this must be checked with the `sparam` testbench.
 - The core's extraction holds capacitance only. Route inductance inside the core is counted in the feeds of the lumped blocks, and the extracted capacitors do not follow the capacitor corner.
 - The noise figure comes from .noise at the trimmed operating point, so it is an estimate. ngspice has no periodic noise analysis. The comparator clock stops at DONE, so no clock edge reaches the bias while the amplifier runs, but the CLK input buffer and the logic still switch if you keep CLK running.
 - Compression is simulated on the transistors at 61 GHz only, over the first 0.6 ns of each tone from the trimmed operating point, so a slow shift of the bias under a large signal is not included. Intermodulation is simulated on the model alone.
