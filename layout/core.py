@@ -151,8 +151,10 @@ class Core:
         cuts(self.top, "Via3", x1, dac_bus[2], x2, dac_bus[4])
         self.drop(-6.0, 6.0, res_bus[4], dac_bus)
         cuts(self.top, "Via3", -6.0, res_bus[2], 6.0, res_bus[4])
-        _, bx1, by1, bx2, by2 = dac_bus
-        self.ports.append(("VSS", "Metal3", bx1, by1, bx1 + PORT, by2))
+
+        # the port takes the whole return (about 16 mA) straight off the drop
+        rect(self.top, "Metal4", -6.0, 0.0, 6.0, dac_bus[2])
+        self.ports.append(("VSS", "Metal4", -6.0, 0.0, 6.0, PORT))
 
     def label_ports(self):
         for net in ("E1P", "E1N", "B1P", "B1N", "C1P", "C1N", "B2P", "B2N", "C2P", "C2N"):

@@ -24,8 +24,10 @@ NETS = {
 
 # edge straps on Metal4, inner to outer; the output coil faces the west edge and the T2
 # secondary the east edge, so both phases of each leave on one edge
-STRAPS_LEFT = [("C2P", 1.5), ("C2N", 1.5), ("EREP", 1.0), ("SREP", 1.0), ("VB", 1.0), ("VQM", 1.0), ("VDD", 1.5)]
-STRAPS_RIGHT = [("B2N", 1.5), ("B2P", 1.5), ("EREP", 1.0), ("SREP", 1.0), ("VB", 1.0)]
+# (widths for the DC current limits of the SG13G2 Process Specification, section 2.15: C2 2.5 mA
+# either side of its port, EREP 2 mA a side, and the left SREP strap carries all 4 mA south)
+STRAPS_LEFT = [("C2P", 1.6), ("C2N", 1.6), ("EREP", 1.3), ("SREP", 2.6), ("VB", 1.0), ("VQM", 1.0), ("VDD", 1.5)]
+STRAPS_RIGHT = [("B2N", 1.5), ("B2P", 1.5), ("EREP", 1.3), ("SREP", 1.3), ("VB", 1.0)]
 RF_SIDE = {"C2P": -1, "C2N": -1, "B2P": 1, "B2N": 1}
 STRAP_START = 36.0
 STRAP_SPACE = 0.6
@@ -47,6 +49,16 @@ TRACKS = {
 # base lines carry base current only
 WIDTH = {"C2P": 0.7, "C2N": 0.7}
 NARROW = 0.45
+
+# Collector tracks widen toward the strap by the units they carry, 0.5 mA each. At 2 mA/um
+# with the trim's 5 % and a 20 % margin a unit needs 0.32 um. Under the strap a track is at
+# least 0.8 um wide, for two rows of Via3.
+PER_UNIT = {"C2P": 0.32, "C2N": 0.32, "SREP": 0.32, "VDD": 0.32}
+STRAP_LANDING = 0.8
+DC_KINDS = ("Q2P", "Q2N", "QR", "QM", "Q1P", "Q1N")
+# a collector stub's landing reaches 0.2 um outward, so it holds two Via2 cuts
+LANDING = 0.2
+TAP2_HALF = 3.2
 
 
 def column_x(c):
@@ -90,6 +102,13 @@ def strap_x(side, net):
 
 def box(cell, layer, x1, y1, x2, y2):
     rect(cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def landing(x, offset):
+    """Via2 landing of a collector stub, reaching away from the unit's other stub."""
+    if offset < 0:
+        return x - 0.35 - LANDING, x + 0.35
+    return x - 0.35, x + 0.35 + LANDING
 
 
 def local(r, c, bx):
@@ -160,32 +179,63 @@ class Array:
                 else:
                     box(self.cell, "Metal2", x - 0.35, y - 0.35, x + 0.35, y2)
                 cuts(self.cell, "Via1", x - 0.35, y1, x + 0.35, y2, inset=0.025)
+                dc = terminal == "C" and k in DC_KINDS
                 if k in ("Q1P", "Q1N"):
-                    self.stage1_stub[net] = (x, y)
+                    self.stage1_stub[net] = (x, y, landing(x, offset) if dc else (x - 0.35, x + 0.35))
                     continue
                 half = WIDTH.get(net, NARROW) / 2
-                cuts(self.cell, "Via2", x - 0.35, y - half, x + 0.35, y + half)
-                self.lines.setdefault((channel, net), []).append(x)
+                x1, x2 = landing(x, offset) if dc else (x - 0.35, x + 0.35)
+                box(self.cell, "Metal2", x1, y - half, x2, y + half)
+                cuts(self.cell, "Via2", x1, y - half, x2, y + half)
+                self.lines.setdefault((channel, net), []).append((x1, x2, 1 if dc else 0))
 
     def draw_tracks(self):
-        for (channel, net), xs in self.lines.items():
-            y = self.track_y(channel, net)
-            half = WIDTH.get(net, NARROW) / 2
-            sides = []
+        for (channel, net), stubs in self.lines.items():
             if net in RF_SIDE:
-                sides = [(RF_SIDE[net], min(xs) - 0.35, max(xs) + 0.35)]
+                sides = [(RF_SIDE[net], stubs)]
             else:
-                left = [x for x in xs if x < 0]
-                right = [x for x in xs if x > 0]
-                if left:
-                    sides.append((-1, min(left) - 0.35, max(left) + 0.35))
-                if right:
-                    sides.append((1, min(right) - 0.35, max(right) + 0.35))
-            for side, x1, x2 in sides:
-                inner, outer = strap_x(side, net)
-                box(self.cell, "Metal3", outer, y - half, x2 if side < 0 else x1, y + half)
-                cuts(self.cell, "Via3", inner, y - half, outer, y + half)
-                self.strap_span(side, net, y)
+                sides = [(side, [s for s in stubs if (s[0] > 0) == (side > 0)]) for side in (-1, 1)]
+            for side, group in sides:
+                if group:
+                    self.draw_track(channel, net, side, group)
+
+    def draw_track(self, channel, net, side, stubs):
+        """Segments from the strap out to the farthest stub, each as wide as its current needs."""
+        y = self.track_y(channel, net)
+        base = WIDTH.get(net, NARROW)
+        inner, outer = strap_x(side, net)
+
+        # grow away from the channel's middle track
+        order = TRACKS[channel].index(net)
+        grow = 0 if 2 * order + 1 == len(TRACKS[channel]) else (1 if 2 * order >= len(TRACKS[channel]) else -1)
+
+        def band(units):
+            width = max(base, PER_UNIT.get(net, 0.0) * units)
+            if grow < 0:
+                return y + base / 2 - width, y + base / 2
+            if grow > 0:
+                return y - base / 2, y - base / 2 + width
+            return y - width / 2, y + width / 2
+
+        # nearest the strap first
+        stubs = sorted(stubs, key=lambda s: -side * (s[0] + s[1]))
+        units = sum(s[2] for s in stubs)
+        start = outer
+        strap_band = band(units)
+        for x1, x2, carried in stubs:
+            end = x2 if side < 0 else x1
+            low, high = band(units)
+            box(self.cell, "Metal3", start, low, end, high)
+            units -= carried
+            start = end
+        box(self.cell, "Metal3", min(s[0] for s in stubs), y - base / 2, max(s[1] for s in stubs), y + base / 2)
+        if net in PER_UNIT and strap_band[1] - strap_band[0] < STRAP_LANDING:
+            middle = sum(strap_band) / 2
+            strap_band = (middle - STRAP_LANDING / 2, middle + STRAP_LANDING / 2)
+            box(self.cell, "Metal3", inner, strap_band[0], outer, strap_band[1])
+        cuts(self.cell, "Via3", inner, strap_band[0], outer, strap_band[1])
+        self.strap_span(side, net, strap_band[0] + TRACK / 2)
+        self.strap_span(side, net, strap_band[1] - TRACK / 2)
 
     def strap_span(self, side, net, y):
         key = (side, net)
@@ -206,8 +256,10 @@ class Array:
             for layer, cut in (("Metal3", "Via2"), ("Metal4", "Via3")):
                 box(self.cell, layer, -1.6, y - 0.6, 1.6, y + 0.6)
                 cuts(self.cell, cut, -1.6, y - 0.6, 1.6, y + 0.6)
+        # the strap carries 9 mA below row -1 and 10 mA below row -2
         box(self.cell, "Metal4", -2.0, -HALF_HEIGHT, 2.0, 2 * ROW_PITCH + 0.6)
-        self.pads["TAP2"] = [("Metal4", -2.0, -HALF_HEIGHT, 2.0, -HALF_HEIGHT + 2.0)]
+        box(self.cell, "Metal4", -TAP2_HALF, -HALF_HEIGHT, TAP2_HALF, -ROW_PITCH + 0.6)
+        self.pads["TAP2"] = [("Metal4", -TAP2_HALF, -HALF_HEIGHT, TAP2_HALF, -HALF_HEIGHT + 2.0)]
 
         # neutralisation units: emitter tied to own base
         for r, c, k in self.units():
@@ -224,10 +276,14 @@ class Array:
             cuts(self.cell, "Via2", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
             side = -1 if c < 0 else 1
             inner, outer = strap_x(side, net)
-            box(self.cell, "Metal3", x + 0.8 * -side, y - 0.6, outer, y + 0.6)
-            cuts(self.cell, "Via3", inner, y - 0.6, outer, y + 0.6)
-            self.strap_span(side, net, y - 0.6)
-            self.strap_span(side, net, y + 0.6)
+            # the run keeps to the half of the row away from the collector channel, where the
+            # widened C2 tracks run
+            low, high = (y, y + 0.6) if flipped(r) else (y - 0.6, y)
+            box(self.cell, "Metal3", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
+            box(self.cell, "Metal3", x + 0.8 * -side, low, outer, high)
+            cuts(self.cell, "Via3", inner, low, outer, high)
+            self.strap_span(side, net, low + TRACK / 2)
+            self.strap_span(side, net, high - TRACK / 2)
 
     def draw_dummies(self):
         for r, c, k in self.units():
@@ -261,30 +317,45 @@ class Array:
             if bottom == -HALF_HEIGHT:
                 self.pads.setdefault(net, []).append(("Metal4", min(inner, outer), bottom, max(inner, outer), bottom + 2.0))
         # left and right bias straps joined on Metal5 below the guard
+        # (the SREP bridge carries the right half's 2 mA)
         for i, net in enumerate(("EREP", "SREP", "VB")):
             y = -HALF_HEIGHT + 0.5 + i * 1.6
+            half = 0.65 if net == "SREP" else 0.5
             x_left = sum(strap_x(-1, net)) / 2
             x_right = sum(strap_x(1, net)) / 2
             for x in (x_left, x_right):
-                box(self.cell, "Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-                cuts(self.cell, "Via4", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-            box(self.cell, "Metal5", x_left - 0.5, y - 0.5, x_right + 0.5, y + 0.5)
+                box(self.cell, "Metal5", x - half, y - half, x + half, y + half)
+                cuts(self.cell, "Via4", x - half, y - half, x + half, y + half)
+            box(self.cell, "Metal5", x_left - half, y - half, x_right + half, y + half)
 
         # RF ports at the side edges on TopMetal1
         for side, net, y in ((-1, "C2P", 3.0), (-1, "C2N", -3.0), (1, "B2N", 3.0), (1, "B2P", -3.0)):
             inner, outer = strap_x(side, net)
             x = (inner + outer) / 2
-            via(self.cell, "Metal4", "TopMetal1", x, y)
+            if net in ("C2P", "C2N"):
+                self.collector_port(inner, outer, y)
+            else:
+                via(self.cell, "Metal4", "TopMetal1", x, y)
             box(self.cell, "TopMetal1", x, y - 1.0, side * HALF_WIDTH, y + 1.0)
             self.pads[net] = [("TopMetal1", side * HALF_WIDTH - side * 2.0, y - 1.0, side * HALF_WIDTH, y + 1.0)]
 
+    def collector_port(self, inner, outer, y):
+        """Via4 and TopVia1 arrays for a collector's 5 mA, up from its strap."""
+        x1, x2 = min(inner, outer), max(inner, outer)
+        box(self.cell, "Metal5", x1, y - 1.55, x2, y + 1.55)
+        cuts(self.cell, "Via4", x1, y - 1.55, x2, y + 1.55)
+        cuts(self.cell, "TopVia1", x1, y - 1.55, x2, y + 1.55, size=0.42, space=0.42, inset=0.1)
+        x = (x1 + x2) / 2
+        box(self.cell, "TopMetal1", x - 1.05, y - 1.47, x + 1.05, y + 1.47)
+
     def draw_stage1(self):
         # Q1 leaves on top metal to the north edge, facing T1 and the T2 primary
-        for net, (x, y) in self.stage1_stub.items():
+        for net, (x, y, (x1, x2)) in self.stage1_stub.items():
             side = -1 if net.endswith("P") else 1
             rise = side * (7.5 if net.startswith("C") else 12.5)
-            box(self.cell, "Metal3", min(x, rise) - 0.4, y - 0.35, max(x, rise) + 0.4, y + 0.35)
-            cuts(self.cell, "Via2", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+            box(self.cell, "Metal3", min(x1, rise - 0.4), y - 0.35, max(x2, rise + 0.4), y + 0.35)
+            box(self.cell, "Metal2", x1, y - 0.35, x2, y + 0.35)
+            cuts(self.cell, "Via2", x1, y - 0.35, x2, y + 0.35)
             via(self.cell, "Metal3", "TopMetal1", rise, y)
             if net.startswith("B"):
                 # the base rises on TopMetal2, farther from the stage 2 lines

@@ -45,8 +45,10 @@ CELL_W = X0 + (COLUMNS - 1) * PITCH_X + WIDTH + X0
 CENTRE_X = X0 + 6 * PITCH_X + WIDTH / 2
 CENTRE_Y = CENTRE_Y0 + PITCH_Y
 
-# Stage 2 heads are widened into the gap to carry the row's current sideways.
-HEAD_EXTRA = 0.4
+# Stage 2 heads are widened into the gap to carry the row's current sideways
+# (1.5 mA into the riser on Metal1 and Metal2, SG13G2 Process Specification,
+# section 2.15).
+HEAD_EXTRA = 0.6
 # row 2 stage 2 heads, widened for their stacks
 TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
@@ -56,7 +58,12 @@ EREP_STRIP = {1: (0.2, 1.2), 2: (3.8, 4.8)}
 ET1_STRIP = (3.8, 4.4)
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
-DUMMY_STRAP = (1.5, 3.5)
+DUMMY_STRAP = (0.5, 4.5)
+# Wider Metal1 crossings under the TAP2 bus and head landings, for the cuts that
+# the current limits ask: EREP strips carry 1 mA, ET1 and VQM 0.5 mA.
+EREP_UNDER = 1.75
+ET1_LANDING = (3.6, 4.4)
+VQM_LANDING = (0.0, 0.8)
 
 VSS_BUS_H = 6.0
 TAP2_GAP = 0.8
@@ -67,6 +74,8 @@ BUSES = [("TAP2", 1.2, None), ("VSET", 0.6, 2.0), ("EREP", 1.5, 0.6),
 # drop, by reaching down over the top of row 2.
 PATCH_DEPTH = 1.2
 
+RAIL_CUT = 0.3
+ET1_CLEAR = 0.8
 CUT = 0.19
 CUT_SPACE = 0.29     # array spacing (V1.b1, V2.b1) used everywhere
 CUT_ENC = 0.05
@@ -145,23 +154,29 @@ class Array:
             x1, x2 = CELL_W - x2, CELL_W - x1
         kit.rect(self.cell, layer_name, x1, y1, x2, y2)
 
-    def riser(self, x, net, head):
+    def riser(self, x, net, head, landing=None):
         """A Metal2 strip of the centre column from a head straight up to its net's bus."""
         x1, x2 = x + CENTRE_STRIPS[net][0], x + CENTRE_STRIPS[net][1]
         bus = self.bus_y[net]
         kit.rect(self.cell, "Metal2", x1, head[0], x2, bus[1])
+        if landing:
+            x1, x2 = x + landing[0], x + landing[1]
+            for y1, y2 in (head, bus):
+                kit.rect(self.cell, "Metal2", x1, y1, x2, y2)
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
-    def strip(self, x1, x2, y1, y2):
-        """A Metal2 strip that passes under the TAP2 bus on Metal1."""
+    def strip(self, x1, x2, y1, y2, under=None):
+        """A Metal2 strip that passes under the TAP2 bus on Metal1, there from under[0] to under[1]."""
         tap2 = self.bus_y["TAP2"]
-        low = (self.head_top + 0.2, self.head_top + 0.51)
+        low = (self.head_top + 0.22, self.head_top + 0.51)
         high = (tap2[1] + 0.14, tap2[1] + 0.45)
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
-        kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
         kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
+        x1, x2 = under or (x1, x2)
+        kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
         for box in (low, high):
+            kit.rect(self.cell, "Metal2", x1, box[0], x2, box[1])
             cuts(self.cell, "Via1", x1, box[0], x2, box[1])
 
     def draw(self):
@@ -219,12 +234,17 @@ class Array:
         # shared rail of rows 1 and 2, clear of Rset's SETMID head
         self.rail = (min(self.vss_head(1, c)[0] for c in range(COLUMNS)),
                      max(self.vss_head(2, c)[1] for c in range(COLUMNS)))
+        # Each half of the rail leaves only by its dummy column, with Metal3 over
+        # Metal1 for its 5 mA. The cut at the centre column fixes the current in
+        # every segment, and Qm alone uses the centre strap.
         setmid = heads(2, GROUPS["S1"][0])[0]
         left, right = body_left(6) - 0.2, body_left(6) + WIDTH + 0.2
-        kit.rect(cell, "Metal1", 0, self.rail[0], left, self.rail[1])
-        kit.rect(cell, "Metal1", right, self.rail[0], CELL_W, self.rail[1])
+        kit.rect(cell, "Metal1", 0, self.rail[0], left - RAIL_CUT, self.rail[1])
+        kit.rect(cell, "Metal1", right + RAIL_CUT, self.rail[0], CELL_W, self.rail[1])
         self.rail_low = (self.rail[0], setmid[0] - 0.25)
         kit.rect(cell, "Metal1", left, self.rail_low[0], right, self.rail_low[1])
+        for mirror in (False, True):
+            self.rail_metal3(mirror)
 
         # dummy columns: every head onto a strap down to the bus
         for mirror in (False, True):
@@ -237,6 +257,26 @@ class Array:
             for y1, y2 in (lower, self.rail, top_head):
                 x1, x2 = (CELL_W - strap[1], CELL_W - strap[0]) if mirror else strap
                 stack(cell, x1, y1, x2, y2)
+
+    def rail_metal3(self, mirror):
+        """Metal3 over one half of the rail, joined to it between the strips that cross it."""
+        space = 0.21
+        strips = [body_left(1) + EREP_STRIP[1][0], body_left(1) + EREP_STRIP[1][1],
+                  body_left(1) + ET1_STRIP[0], body_left(1) + ET1_STRIP[1],
+                  body_left(2) + EREP_STRIP[2][0], body_left(2) + EREP_STRIP[2][1],
+                  body_left(5) + RISER[0]]
+        start = body_left(0) + DUMMY_STRAP[1]
+        end = strips[-1] - space
+        y1, y2 = self.rail
+        self.rect("Metal3", start, y1, end, y2, mirror)
+        # the stacks keep clear of the ET1 strip, which is the T1 emitter tap
+        edges = strips[1:-1]
+        clear = [space, ET1_CLEAR, ET1_CLEAR, space, space, space]
+        for i, (x1, x2) in enumerate(zip(edges[0::2], edges[1::2] + [strips[-1]])):
+            x1, x2 = x1 + clear[2 * i], x2 - clear[2 * i + 1]
+            if mirror:
+                x1, x2 = CELL_W - x2, CELL_W - x1
+            stack(self.cell, x1, y1, x2, y2)
 
     def draw_stage2(self):
         cell = self.cell
@@ -299,11 +339,14 @@ class Array:
         for column in (1, 2):
             x = body_left(column)
             x1, x2 = x + EREP_STRIP[column][0], x + EREP_STRIP[column][1]
+            # the crossing widens away from the column's other strip
+            under = (x1, x1 + EREP_UNDER) if column == 1 else (x2 - EREP_UNDER, x2)
             low = self.net_head(0, column)
             high = self.net_head(2, column)
             if mirror:
                 x1, x2 = CELL_W - x2, CELL_W - x1
-            self.strip(x1, x2, low[0], erep[1])
+                under = (CELL_W - under[1], CELL_W - under[0])
+            self.strip(x1, x2, low[0], erep[1], under)
             cuts(cell, "Via1", x1, low[0], x2, low[1])
             cuts(cell, "Via1", x1, high[0], x2, high[1])
             cuts(cell, "Via2", x1, erep[0], x2, erep[1])
@@ -311,11 +354,14 @@ class Array:
         # stage 1 tap
         x = body_left(1)
         x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
+        wide = (x + ET1_LANDING[0], x + ET1_LANDING[1])
         head = self.net_head(1, 1)
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-        self.strip(x1, x2, head[0], et1[1])
-        cuts(cell, "Via1", x1, head[0], x2, head[1])
+            wide = (CELL_W - wide[1], CELL_W - wide[0])
+        self.strip(x1, x2, head[0], et1[1], wide)
+        kit.rect(cell, "Metal2", wide[0], head[0], wide[1], head[1])
+        cuts(cell, "Via1", wide[0], head[0], wide[1], head[1])
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
     def draw_centre(self):
@@ -332,7 +378,7 @@ class Array:
         self.riser(x, "VSET", self.net_head(2, 6))
 
         # Qm from its head in the lower gap to its bus
-        self.riser(x, "VQM", self.net_head(1, 6))
+        self.riser(x, "VQM", self.net_head(1, 6), VQM_LANDING)
 
         # VSS strap from the rail down to the bus
         x1, x2 = x + CENTRE_STRAP[0], x + CENTRE_STRAP[1]
