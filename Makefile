@@ -95,7 +95,9 @@ spectrum: model-runs
 
 # Drawn core
 
+# The current density check runs on every call, so an old GDS cannot pass unchecked.
 layout: build/layout/core.gds
+	$(LAYOUT_PYTHON) layout/current_density.py build/layout/core.gds
 
 build/layout/core.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
