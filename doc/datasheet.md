@@ -125,7 +125,7 @@ The macro draws 24.50 mW at tt after the trim, against the specification's 40 mW
 
 ![Layout of the core](img/core_layout.png)
 
-The drawn core is 101.9 x 199.6 um. It holds the RF units, the neutralisation dummies, the replica, Qm, the emitter resistor array and the DAC. The HBT array is at the north end, the resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge. The transformers and the output coil are drawn in a later step, and the DC blocks and the bias blocks are simulated from their schematics.
+The drawn core is 104.0 x 199.6 um. It holds the RF units, the neutralisation dummies, the replica, Qm, the emitter resistor array and the DAC. The HBT array is at the north end, the resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge. The transformers and the output coil are drawn in a later step, and the DC blocks and the bias blocks are simulated from their schematics.
 
 `signoff run signoff/core.toml` passes DRC, LVS, extraction and the `core` testbench, whose reverse isolation of the neutralised stage 2 at 61 GHz is -40.1, -38.9, -39.2 and -41.4 dB at tt, ss_hot, ss_cold and ff_cold (at most -33 dB).
 

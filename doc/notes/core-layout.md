@@ -1,6 +1,6 @@
 # Core layout
 
-The core is drawn by `layout/core.py` with klayout.db (`make layout` writes `build/layout/core.gds`). It places the kit's fixed npn13G2 cell and the kit's PCells, and every wire is a box placed by the scripts: `layout/hbts.py` (HBT array), `layout/resistors.py` (emitter resistor array), `layout/dac.py` (DAC and its switches) and `layout/core.py` (the joins and the ports). The core is 101.9 x 199.6 um. `signoff run signoff/core.toml` passes DRC, LVS and extraction, and its `core` bench.
+The core is drawn by `layout/core.py` with klayout.db (`make layout` writes `build/layout/core.gds`). It places the kit's fixed npn13G2 cell and the kit's PCells, and every wire is a box placed by the scripts: `layout/hbts.py` (HBT array), `layout/resistors.py` (emitter resistor array), `layout/dac.py` (DAC and its switches) and `layout/core.py` (the joins and the ports). The core is 104.0 x 199.6 um. `signoff run signoff/core.toml` passes DRC, LVS and extraction, and its `core` bench.
 
 ![Layout of the core](../img/core_layout.png)
 
@@ -17,7 +17,7 @@ The HBT array sits at the north end, the emitter resistor array below it and the
 | East | B2P, B2N | TopMetal1 | T2 secondary |
 | West | C2P, C2N | TopMetal1 | output coil |
 | South | VB, SREP, VQM, VSET, PG, VDD | Metal4 | bias |
-| South | VSS | Metal3 | |
+| South | VSS | Metal4 | |
 | South | CODE0 to CODE5, HALF | Metal2 | trim logic |
 
 Both phases of every RF pair leave on one edge, mirrored about the array's centre line where the edge allows it.
@@ -38,7 +38,7 @@ The units abut along a row at 6.7 um, and rows sit 8 um apart. Adjacent rows are
 
 QDP and QDN are the neutralisation units (collector on C2P or C2N, base and emitter on the opposite base), QR the replica and QM the follower. Taking the array's centre as the origin, the centroids of Q2P, Q2N, the replica and the Q1 pair all fall on it, QDP and QDN sit 1.7 um either side, and Qm sits 10 um west of it in the centre row. The lower rows swap the P and N phase of the upper rows, so each phase of Q2 has its centroid on the centre. In the resistor array every group (stage 1, stage 2, replica, Qm and Rset) is common-centroid on one point, 64 um south of the HBT array's centre on the same line.
 
-Q2's emitters are joined along rows 1 and -1 (and across the centre of rows 2 and -2) by Metal1 and Metal2 planes, which hold P and N emitters next to each other. A 4 um Metal4 strap on the centre line takes the plane down to the resistor array. Q1 rises straight to the north edge from the centre, and ET1 runs on the centre line between its two emitters. The edge straps (Metal4) carry C2 on the west side and B2 on the east side with 2.5 um between the phases, and the bias nets beyond them.
+Q2's emitters are joined along rows 1 and -1 (and across the centre of rows 2 and -2) by Metal1 and Metal2 planes, which hold P and N emitters next to each other. A Metal4 strap on the centre line, 4 um wide and 6.4 um below row -1, takes the plane down to the resistor array. Q1 rises straight to the north edge from the centre, and ET1 runs on the centre line between its two emitters. The edge straps (Metal4) carry C2 on the west side and B2 on the east side with 2.5 um between the phases, and the bias nets beyond them.
 
 ## Extraction against the estimates
 
@@ -98,6 +98,6 @@ These facts of the kit and the tools were checked on this machine while drawing.
 
 ## Known weak spots
 
-- TAP2 carries 10 mA on the 4 um Metal4 strap and through about 30 Via3 cuts on the resistor array's 1.2 um bus, and Q2's emitter planes carry up to 4 mA. Current density is not checked by the sign-off, and these widths are above 1 mA per um.
+- The first drawing broke the DC current limits of the SG13G2 Process Specification, section 2.15, on stage 2's collectors and emitters, the replica and the VSS return. The repair, its check and its cost in capacitance are in the design note "Core current density". The extraction figures in this note are those of the first drawing.
 - The extraction holds no inductance. The feed inductances of the lumped blocks still rest on the estimate in the design note "RF wire loads and feed inductance", and the drawn routes agree with it by the same method (1 pH per um, a row line counting a third of its length): about 8 pH from the B2 and C2 ports to the four row lines in parallel plus the 10 um feed, against 20 pH, and 38 to 48 um of riser from Q1 to the north edge plus the feed, against 45 to 55 pH.
 - The 43 dummy HBTs are simulated with the rest, so one `top` run at tt takes about 3 minutes.
