@@ -59,6 +59,7 @@ DC_KINDS = ("Q2P", "Q2N", "QR", "QM", "Q1P", "Q1N")
 # a collector stub's landing reaches 0.2 um outward, so it holds two Via2 cuts
 LANDING = 0.2
 TAP2_HALF = 3.2
+C1_CLEAR = 9.0
 
 
 def column_x(c):
@@ -209,7 +210,7 @@ class Array:
         order = TRACKS[channel].index(net)
         grow = 0 if 2 * order + 1 == len(TRACKS[channel]) else (1 if 2 * order >= len(TRACKS[channel]) else -1)
 
-        def band(units):
+        def band(units, grow=grow):
             width = max(base, PER_UNIT.get(net, 0.0) * units)
             if grow < 0:
                 return y + base / 2 - width, y + base / 2
@@ -224,8 +225,9 @@ class Array:
         strap_band = band(units)
         for x1, x2, carried in stubs:
             end = x2 if side < 0 else x1
-            low, high = band(units)
-            box(self.cell, "Metal3", start, low, end, high)
+            for left, right, way in self.pieces(channel, grow, min(start, end), max(start, end)):
+                low, high = band(units, way)
+                box(self.cell, "Metal3", left, low, right, high)
             units -= carried
             start = end
         box(self.cell, "Metal3", min(s[0] for s in stubs), y - base / 2, max(s[1] for s in stubs), y + base / 2)
@@ -236,6 +238,19 @@ class Array:
         cuts(self.cell, "Via3", inner, strap_band[0], outer, strap_band[1])
         self.strap_span(side, net, strap_band[0] + TRACK / 2)
         self.strap_span(side, net, strap_band[1] - TRACK / 2)
+
+    @staticmethod
+    def pieces(channel, grow, left, right):
+        """A segment split where it passes the stage 1 collector runs at the top of channel 0.
+
+        There the track grows down instead, where the VDD track has ended, because C2P beside
+        C1P halved the amplifier's stability factor at ff_cold.
+        """
+        if channel != 0 or grow <= 0 or right <= -C1_CLEAR or left >= C1_CLEAR:
+            return [(left, right, grow)]
+        parts = [(left, min(right, -C1_CLEAR), grow), (max(left, -C1_CLEAR), min(right, C1_CLEAR), -1),
+                 (max(left, C1_CLEAR), right, grow)]
+        return [(a, b, way) for a, b, way in parts if b > a]
 
     def strap_span(self, side, net, y):
         key = (side, net)
