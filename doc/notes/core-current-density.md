@@ -54,7 +54,7 @@ The first drawing was sized for RF capacitance alone. Design review R24 found th
 | VSS rail | Metal1, exits at the dummy and centre columns | Metal1 and Metal3 joined between the strips, each half leaves by its 4 um dummy strap only, cut at the centre column |
 | VSS port | DAC bus, Metal3 | the 12 um Metal4 drop, at the south edge |
 
-The C2 tracks widen only where they carry current, toward the strap, and each grows away from the bias track between the phases. The replica and Qm emitter runs moved to the far half of their row, because the widened C2P track of channel -2 had come within 0.26 um of the replica's EREP run and raised C2P by 2.6 fF. The VSS rail is cut at the centre column so that the current in each segment follows from the units beyond it and no split between exits has to be assumed. Doubling the TAP2 strap with 4 um of Metal5 instead of widening it was tried before the resistor array was changed (`signoff sim signoff/core.toml core --corner tt`, scratch run folders `build/runs/core_tt_step2` and `core_tt_step3`): it gave 70.64 fF at B2 and 59.67 fF at C2 against 70.80 and 59.91 fF, but ET1 carried 33.2 fF against 31.5 fF, because the Metal5 lies under ET1's TopMetal1 route, and it couples the two stages' common-mode nodes. The wider Metal4 strap was kept. The Metal2 joins of the VSS rail keep 0.8 um from the ET1 strips, which took ET1's added capacitance to VSS from 1.9 to 0.6 fF.
+The C2 tracks widen only where they carry current, toward the strap, and each grows away from the bias track between the phases, except beside the stage 1 collector runs (see below). The replica and Qm emitter runs moved to the far half of their row, because the widened C2P track of channel -2 had come within 0.26 um of the replica's EREP run and raised C2P by 2.6 fF. The VSS rail is cut at the centre column so that the current in each segment follows from the units beyond it and no split between exits has to be assumed. Doubling the TAP2 strap with 4 um of Metal5 instead of widening it was tried before the resistor array was changed (`signoff sim signoff/core.toml core --corner tt`, scratch run folders `build/runs/core_tt_step2` and `core_tt_step3`): it gave 70.64 fF at B2 and 59.67 fF at C2 against 70.80 and 59.91 fF, but ET1 carried 33.2 fF against 31.5 fF, because the Metal5 lies under ET1's TopMetal1 route, and it couples the two stages' common-mode nodes. The wider Metal4 strap was kept. The Metal2 joins of the VSS rail keep 0.8 um from the ET1 strips, which took ET1's added capacitance to VSS from 1.9 to 0.6 fF.
 
 The core is now 104.0 x 199.6 um (101.9 before), because the west straps are wider.
 
@@ -64,12 +64,25 @@ The `core` bench on the extraction (`signoff sim signoff/core.toml core --corner
 
 | Corner | b2_cap_ff before | after | c2_cap_ff before | after | q2_isolation_db before | after | q2_gain_db before | after |
 |---|---|---|---|---|---|---|---|---|
-| tt | 70.64 | 70.80 | 57.97 | 59.88 | -40.10 | -40.29 | 3.18 | 2.94 |
-| ss_hot | 74.11 | 74.27 | 61.36 | 63.26 | -38.89 | -39.09 | 0.51 | 0.28 |
-| ss_cold | 72.95 | 73.11 | 60.80 | 62.70 | -39.25 | -39.44 | 2.10 | 1.87 |
-| ff_cold | 67.30 | 67.46 | 54.87 | 56.77 | -41.40 | -41.58 | 5.43 | 5.18 |
+| tt | 70.64 | 70.80 | 57.97 | 59.81 | -40.10 | -40.28 | 3.18 | 2.95 |
+| ss_hot | 74.11 | 74.27 | 61.36 | 63.20 | -38.89 | -39.08 | 0.51 | 0.28 |
+| ss_cold | 72.95 | 73.11 | 60.80 | 62.63 | -39.25 | -39.43 | 2.10 | 1.88 |
+| ff_cold | 67.30 | 67.46 | 54.87 | 56.71 | -41.40 | -41.58 | 5.43 | 5.19 |
 
-C2 gains 1.9 fF of differential capacitance and B2 0.16 fF, and the Q2 pair's gain on the core bench falls by 0.24 dB. Summed from the extracted netlists at tt (the `netlists` folders of the same runs), C2P rises from 48.8 to 52.4 fF and C2N from 50.6 to 53.4 fF: 1.2 and 1.4 fF to VSS, 0.9 fF between the phases, 1.0 and 0.9 fF to TAP2, 0.5 fF to SREP and 0.4 fF between C2P and C1P. ET1 rises from 30.8 to 32.4 fF, 1.0 fF of it to TAP2, which is wider under its route. The lumped blocks were tuned on the old extraction and were not retuned here. The `sparam` and `noise` benches of `signoff/ditvlna.toml` were not run on this drawing.
+C2 gains 1.8 fF of differential capacitance and B2 0.16 fF, and the Q2 pair's gain on the core bench falls by 0.23 dB. Summed from the extracted netlists at tt (the `netlists` folders of the same runs), C2P rises from 48.8 to 52.1 fF and C2N from 50.6 to 53.4 fF: 1.2 and 1.4 fF to VSS, 0.9 fF between the phases, 1.0 and 0.9 fF to TAP2 and 0.5 fF to SREP. ET1 rises from 30.8 to 32.4 fF, 1.0 fF of it to TAP2, which is wider under its route.
+
+The whole amplifier with the extracted core and the lumped blocks as they are (`signoff sim signoff/ditvlna.toml sparam --corner tt,ss_hot,ss_cold,ff_cold`, run folders `build/runs/sparam_before` and `build/runs/sparam_after`, the other blocks from their schematics):
+
+| Corner | s21_db before | after | s21_min_db before | after | ripple_db before | after | k_min before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.18 | 18.18 | 18.16 | 18.13 | 0.36 | 0.44 | 21.4 | 21.5 |
+| ss_hot | 14.36 | 14.35 | 14.36 | 14.32 | 0.11 | 0.21 | 46.2 | 44.5 |
+| ss_cold | 16.82 | 16.81 | 16.82 | 16.80 | 0.15 | 0.22 | 33.6 | 34.7 |
+| ff_cold | 21.15 | 21.16 | 21.01 | 20.97 | 0.92 | 1.00 | 5.16 | 5.03 |
+
+The added capacitance at C2 tilts the band down by about 0.1 dB at 64 GHz, which shows as ripple. Every row of these benches still passes at the four corners.
+
+A first repair let the channel 0 C2P track grow up to 0.3 um from C1P's Metal3 run to its riser. That added only 0.36 fF between C1P and C2P, but it halved the differential stability factor at ff_cold (k_min 2.49 at 76.75 GHz against 5.16), C1P is T2's primary, so this is a path from stage 2's output back to the interstage. Beside the C1 runs the track now grows down, toward the VDD track's position, which is empty there, and C1P to C2P is 0.95 fF against 0.91 fF before. The lumped blocks were tuned on the old extraction and were not retuned here. The `sparam` and `noise` benches of `signoff/ditvlna.toml` were not run on this drawing.
 
 The check on the final drawing (`python3 layout/current_density.py build/layout/core.gds`, also run by `make layout`), highest current and capacity in mA:
 
