@@ -276,7 +276,7 @@ def check(path, places=None, anchors=None, out=sys.stdout):
             detail = ""
         elif item.kind == "cuts":
             capacity, count = cut_capacity(drawing, item)
-            detail = "  (%d cuts)" % count
+            detail = "  (%d cut%s)" % (count, "" if count == 1 else "s")
         else:
             raise CheckError("%s %s: unknown kind %s" % (item.net, item.name, item.kind))
         highest = item.current * (1 + TRIM)

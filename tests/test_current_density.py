@@ -49,7 +49,7 @@ def write_gds(path, shapes, labels):
 def known_wire(tmp_path):
     """A 1.5 um Metal3 wire labelled C2P with ten Via3 cuts to a Metal4 pad, and a 0.25 um Metal2 wire."""
     shapes = [("Metal3", 0.0, 0.0, 20.0, 1.5), ("Metal4", 0.0, 0.0, 5.0, 1.5),
-              ("Metal2", 0.0, 5.0, 20.0, 5.25)]
+              ("Metal2", 0.0, 5.0, 20.0, 5.25), ("Metal5", 0.0, 10.0, 20.0, 12.0)]
     shapes += [("Via3", 0.1 + 0.45 * i, 0.2, 0.29 + 0.45 * i, 0.39) for i in range(10)]
     labels = [("Metal3", "C2P", 15.0, 0.75), ("Metal2", "C2N", 15.0, 5.1)]
     return write_gds(tmp_path / "wire.gds", shapes, labels)
@@ -126,6 +126,15 @@ def test_anchors(tmp_path):
         cd.check(gds, places=[place], anchors={"TAP2": ("Metal4", 2.5, 0.75)}, out=io.StringIO())
     with pytest.raises(cd.CheckError, match="no metal of TAP2 at its anchor"):
         cd.check(gds, places=[place], anchors={"TAP2": ("Metal4", 12.5, 0.75)}, out=io.StringIO())
+
+    # an unlabelled Metal5 wire found by its anchor, and a second anchor on the same wire
+    strap = cd.Place("TAP2", "strap", "wire", "Metal5", (10.0, 9.0, 10.0, 13.0), 1.0)
+    short = cd.check(gds, places=[strap], anchors={"TAP2": ("Metal5", 1.0, 11.0)}, out=io.StringIO())
+    assert short == []
+    twice = cd.Place("EREP", "strap", "wire", "Metal5", (10.0, 9.0, 10.0, 13.0), 1.0)
+    anchors = {"TAP2": ("Metal5", 1.0, 11.0), "EREP": ("Metal5", 19.0, 11.0)}
+    with pytest.raises(cd.CheckError, match="lie on one net"):
+        cd.check(gds, places=[strap, twice], anchors=anchors, out=io.StringIO())
 
 
 def test_missing_or_garbled_gds_fails(tmp_path, capsys):
