@@ -9,7 +9,8 @@ WIRE_LIMIT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal
               "TopMetal1": 15.0, "TopMetal2": 16.0}                     # mA per um of width
 NARROW_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 NARROW_WIDTH = 0.3
-NARROW_LIMIT = 0.6                                                      # mA per um below 0.3 um
+# The section gives 0.6 mA below 0.3 um of width. It is read per um, the lower reading.
+NARROW_LIMIT = 0.6
 CUT_LIMIT = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
              "TopVia1": 1.4, "TopVia2": 10.0}                           # mA per cut
 
@@ -30,7 +31,6 @@ ANCHORS = {
     "TAP2": ("Metal4", 0.0, 140.0),
     "EREP": ("Metal4", -44.85, 130.0),
 }
-
 
 
 class CheckError(Exception):

@@ -21,6 +21,8 @@ The highest current of a place is its target current plus 5 %, because the trim 
 | Via1 to Via4 | 0.4 mA a cut |
 | TopVia1, TopVia2 | 1.4 and 10 mA a cut |
 
+The section gives 0.6 mA for Metal2 to Metal5 below 0.3 um of width. The check reads it as 0.6 mA per um, which gives the lower capacity. No place in the table is that narrow.
+
 The table covers every path of 1 mA or more at target: C2P and C2N from the collector tracks through the straps and port stacks, TAP2 from the emitter planes through the strap, the drop and the resistor array's bus, riser and joined heads, the replica's SREP and EREP with the SREP bridge and the EREP crossings in the resistor array, ET1's tap stack, and the VSS return from the resistor array's rail to the port. Stage 1's stacks, Qm's landings and one collector stub of each kind carry a single unit's 0.5 mA and are listed as well, because a single Via1 or Via2 cut fails them.
 
 The Contact and rppd limits are not in the table. They apply only inside the kit's cells (npn13G2 and rppd), where each unit carries 0.5 mA, and each rppd body is 5 um wide (6 mA at 1.2 mA/um). The npn13G2 cell's 0.24 um collector strip is the kit's own and was not checked.
