@@ -1,5 +1,5 @@
 * T2 interstage transformer
-.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=258.2p ls=22p kh=0.3 km=0.446 kx=0.1338 q=12 csub=6f
+.subckt xfmr_inter PP PN PTAP SP SN STAP VSS lp=268.5p ls=22p kh=0.3 km=0.446 kx=0.1338 q=12 csub=6f
 + lfp=45p lfs=20p
 
 * DC resistance of the drawn length
