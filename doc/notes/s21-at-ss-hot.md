@@ -115,3 +115,49 @@ Common-mode mu is now lowest at 1 to 1.5 GHz, behind the DC blocks. Above 20 GHz
 In the scratch testbench (extracted core, trim codes fixed), the committed blocks without `xrdst2` give a common-mode mu of 0.84 at 75 GHz at ff_cold, so the resistor and not the retune carries the common-mode margin. With TAP2's capacitance to VSS and to the replica emitter cut to 0.3 of the extracted values, as a redrawn resistor array might give, CMRR rises by up to 1.7 dB and no other figure moves by more than 0.01. With 3 fF more at each end of T1's windings, S11 at ff_cold rises to -10.7 dB, and with 3 fF more at each end of T2's windings the ripple stays at most 0.50 dB and K at ff_cold rises to 11.9.
 
 On the extracted core at tt, `signoff sim signoff/ditvlna.toml dac --corner tt` gives the same figures before and after the retune (a phase margin of 80.3 degrees, 0.67 mV of VB error, 165.7 mV of headroom and 134 ns of settling), and `signoff sim signoff/core.toml core --corner tt` gives -40.1 dB of Q2 reverse isolation. `signoff sim signoff/ditvlna.toml top --corner tt --samples 0` trims to code 39 with a stage current error of 0.27 % (stage 1, whose T1 winding resistance counts in its degeneration), draws 24.5 mW and gives 18.04 dB of transient gain at 61 GHz. `top` was run at tt alone, and not before the retune.
+
+## Retune after the drawn DC resistance and the stage 2 current-density paths
+
+### Cause
+
+Two later changes moved the band. The lumped blocks now carry the DC resistance of the drawn windings and an RF loss that grows with frequency (design note "Lumped windings' DC resistance"), so they lose less below the band and the gain at 58 GHz rose. The wider stage 2 DC paths (design note "Core current density") added capacitance at C2 and B2, which tilted the band further down. With both in place and the supply network of the design note "RF supply decoupling", these figures came from the extracted core, from `signoff sim signoff/ditvlna.toml sparam --corner CORNER` and `noise` at each corner:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| S21 at 58 / 61 / 64 GHz (dB) | 18.79 / 18.21 / 17.99 | 14.75 / 14.38 / 14.13 | 17.23 / 16.83 / 16.65 | 22.16 / 21.20 / 20.82 |
+| Ripple (dB) | 0.80 | 0.63 | 0.58 | 1.34 |
+| NF (dB) | 4.48 | 5.90 | 4.78 | 3.63 |
+| S11 (dB) | -13.2 | -16.7 | -13.4 | -11.4 |
+| K, lowest | 20.0 | 43.1 | 26.4 | 9.02 |
+
+Every row held, but the ripple at ff_cold sat 0.06 dB under the architecture's 1.4 dB aim.
+
+### Attempts
+
+Each attempt ran a scratch copy of the `sparam` and `noise` decks on the extracted core at the four corners, with the trim search of the decks.
+
+| Attempt | What was changed | S21 at 61 GHz tt / ss_hot / ff_cold | Worst ripple | Result |
+|---|---|---|---|---|
+| 11 | T2's primary halves from 258.2 to 268.5 pH | 18.44 / 14.66 / 21.35 dB | 1.12 dB (ff_cold) | every aim but S11 and NF met as before, committed |
+| 12 | a Nelder-Mead search (60 runs at the four corners) over T2's windings and coupling, the output coil, the interstage shunt and the fixed interstage capacitor, which maximised the lowest S21 at ss_hot with ripple over 1.2 dB, S11 over -11 dB, K under 2, mu under 1.25 and NF over 6 dB as penalties | 19.31 / 15.55 / 22.14 dB (primary 288.5 pH, secondary 20.5 pH, k 0.427, output coil 12.59 pH) | 1.09 dB (ff_cold) | 0.9 dB more at ss_hot, but K at ff_cold 5.0, S11 -11.0 dB and a larger departure from the estimated windings, not taken |
+
+In the search one point (primary 282.4 pH) stopped the `noise` deck's trim search at ss_hot with an operating point that did not converge, while its `sparam` deck converged. The committed values converged in every run below.
+
+### Fix
+
+These figures come from the extracted core, from `signoff sim signoff/ditvlna.toml sparam --corner CORNER` and `noise` at each corner (run folders `build/runs/m2_sp_CORNER` and `m2_nz_CORNER`):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Trim code | 39 | 38 | 35 | 46 |
+| S21 at 58 / 61 / 64 GHz (dB) | 18.93 / 18.44 / 18.30 | 14.98 / 14.66 / 14.44 | 17.43 / 17.10 / 16.97 | 22.19 / 21.35 / 21.08 |
+| Lowest S21, 58 to 64 GHz (dB) | 18.30 | 14.44 | 16.97 | 21.08 |
+| Ripple (dB) | 0.63 | 0.54 | 0.46 | 1.12 |
+| NF (dB) | 4.46 | 5.92 | 4.81 | 3.60 |
+| S11 (dB) | -13.1 | -16.5 | -13.2 | -11.2 |
+| K, lowest | 17.6 | 38.6 | 23.4 | 7.86 |
+| abs(Delta), highest | 0.996 | 0.996 | 0.996 | 0.996 |
+| Common-mode mu, lowest | 1.35 | 1.40 | 1.36 | 1.28 |
+| CMRR at 61 GHz (dB) | 43.3 | 41.9 | 42.4 | 44.0 |
+
+The highest abs(Delta) sits at 1 GHz, where both ports reflect almost fully (design note "RF supply decoupling"). The noise figure at ss_hot and S11 at ff_cold stay outside the architecture's aims of 5 dB and -12 dB, as before. The planted faults are still caught on these values: T1 wound with positive coupling gives S11 of -3.1 to -3.8 dB at every corner, and T2's primary halves coupled with the wrong sign give a lowest S21 of 8.84 dB at ss_hot and 11.38 dB at ss_cold (`signoff sim signoff/ditvlna.toml sparam --corner CORNER` on a scratch copy of the tree with each patch applied).

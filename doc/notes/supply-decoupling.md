@@ -49,4 +49,4 @@ These figures come from the extracted core, from `signoff sim signoff/ditvlna.to
 | Common-mode mu, lowest | 1.35 | 1.42 | 1.36 | 1.28 |
 | CMRR at 61 GHz (dB) | 43.2 | 41.8 | 42.3 | 44.0 |
 
-Every row holds at every corner. The architecture's aims for S11 (-12 dB) and NF (5 dB) stay unmet at ff_cold and ss_hot as before, and the aim for abs(Delta) is unmet below 6 GHz as described above.
+Every row holds at every corner. The architecture's aims for S11 (-12 dB) and NF (5 dB) stay unmet at ff_cold and ss_hot as before, and the aim for abs(Delta) is unmet below 6 GHz as described above. The wider stage 2 DC paths of the design note "Core current density" came later and led to one more retune, whose figures are in the design note "S21 at ss_hot".

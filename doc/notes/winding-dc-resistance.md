@@ -45,7 +45,7 @@ From 61 to 150 GHz Q now rises about as f to the power 0.36, near the square-roo
 
 With the new blocks alone (no supply network), `signoff sim signoff/ditvlna.toml sparam --corner CORNER` on the extracted core gave S21 at 61 GHz of 18.22, 14.40, 16.85 and 21.19 dB at tt, ss_hot, ss_cold and ff_cold, within 0.04 dB of the signed-off figures, with the same trim codes. The lower loss below the band raised the gain at 58 GHz, so the ripple at ff_cold rose from 0.92 to 1.24 dB. The highest abs(Delta) rose from 0.939 to 0.996, at 1 GHz, because both ports reflect almost fully there once the windings are nearly lossless (design note "RF supply decoupling" has the attempts on it). K stays above 8.9.
 
-The stage 1 emitter resistors were shortened to absorb the old 5.17 ohm, so stage 1 now runs high until they are set for 0.3 ohm a half. `signoff sim signoff/ditvlna.toml top --corner CORNER --samples 0` on the extracted core, with the supply network of the design note "RF supply decoupling" in place, gave these figures:
+The stage 1 emitter resistors were shortened to absorb the old 5.17 ohm, so stage 1 now runs high until they are set for 0.3 ohm a half. `signoff sim signoff/ditvlna.toml top --corner CORNER --samples 0` on the extracted core, with the supply network of the design note "RF supply decoupling" and the retune of the design note "S21 at ss_hot" in place, gave these figures:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The stage 1 emitter resistors were shortened to absorb the old 5.17 ohm, so stag
 | Stage 1 error (%) | +1.43 | +1.41 | +1.32 | +1.65 |
 | Stage 2 error (%) | +0.03 | -0.56 | -0.19 | +0.42 |
 | Stage current error, worse stage (%) | 1.43 | 1.41 | 1.32 | 1.65 |
-| Transient gain at 61 GHz (dB) | 18.08 | 14.24 | 16.71 | 21.10 |
+| Transient gain at 61 GHz (dB) | 18.31 | 14.50 | 16.97 | 21.26 |
 | Power at the pins (mW) | 24.45 | 23.11 | 23.07 | 25.77 |
 
-Stage 1 sits 1.2 % above its signed-off error at tt (+0.27 %), as the 4.87 ohm taken out of its 340 ohm emitter path predicts.
+Stage 1 sits 1.2 % above its signed-off error at tt (+0.27 %), as the 4.87 ohm taken out of its 340 ohm emitter path predicts. The same runs before the retune and before the wider stage 2 paths gave the same codes, currents and power, and a transient gain 0.16 to 0.26 dB lower.
