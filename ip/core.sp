@@ -8,8 +8,8 @@ xq1p C1P B1P E1P VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 xq1n C1N B1N E1N VSS npn13G2 Nx=1  ; one unit at J sets Rin with the T1 boost
 
 * stage 1 degeneration at the T1 emitter tap
-xre1_1 ET1 VSS VSS rppd w=5u l=6.19u  ; about 335 ohm unit, D = 170 mV at J with the T1 emitter half-winding and feed in series
-xre1_2 ET1 VSS VSS rppd w=5u l=6.19u  ; about 335 ohm unit, D = 170 mV at J with the T1 emitter half-winding and feed in series
+xre1_1 ET1 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, as every group, because the T1 half-winding counts in the emitter wiring
+xre1_2 ET1 VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, as every group, because the T1 half-winding counts in the emitter wiring
 
 * stage 2 common-emitter pair
 xq2p1 C2P B2P TAP2 VSS npn13G2 Nx=1  ; ten units a side, gm for the output load
@@ -86,14 +86,14 @@ xqr5 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr6 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr7 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
 xqr8 SREP VB EREP VSS npn13G2 Nx=1  ; eight units, 0.7 % area error
-xrer_1 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_2 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_3 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_4 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_5 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_6 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_7 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
-xrer_8 EREP VSS VSS rppd w=5u l=6.25u  ; about 338 ohm, 0.5 % short for the reference copy, self-heating and stage 2 base-current offsets
+xrer_1 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_2 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_3 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_4 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_5 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_6 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_7 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
+xrer_8 EREP VSS VSS rppd w=5u l=6.28u  ; 340 ohm unit, matched to the stages; the trim offsets sit in the sense pair
 
 * Qm follower
 xqm VDD VB VQM VSS npn13G2 Nx=1  ; one unit, emitter held at VSET by the regulator

@@ -13,15 +13,18 @@ xrf8 VDD SREF VSS rppd w=5u l=6.28u
 xrf9 VDD SREF VSS rppd w=5u l=6.28u
 
 * Rrep, nine unit resistors in parallel
-xrp1 VDD SREP VSS rppd w=5u l=6.28u
-xrp2 VDD SREP VSS rppd w=5u l=6.28u
-xrp3 VDD SREP VSS rppd w=5u l=6.28u
-xrp4 VDD SREP VSS rppd w=5u l=6.28u
-xrp5 VDD SREP VSS rppd w=5u l=6.28u
-xrp6 VDD SREP VSS rppd w=5u l=6.28u
-xrp7 VDD SREP VSS rppd w=5u l=6.28u
-xrp8 VDD SREP VSS rppd w=5u l=6.28u
-xrp9 VDD SREP VSS rppd w=5u l=6.28u
+* Rrep is 0.4 % long, so the trim leaves the replica that much below the reference copy.
+* That takes out the copy's +0.45 %, the replica's lower VCE (+0.3 %) and stage 2's
+* base-current drop (-0.3 %) without touching the emitter resistors' match.
+xrp1 VDD SREP VSS rppd w=5u l=6.305u  ; 0.025 um over the unit, about 1.4 ohm
+xrp2 VDD SREP VSS rppd w=5u l=6.305u
+xrp3 VDD SREP VSS rppd w=5u l=6.305u
+xrp4 VDD SREP VSS rppd w=5u l=6.305u
+xrp5 VDD SREP VSS rppd w=5u l=6.305u
+xrp6 VDD SREP VSS rppd w=5u l=6.305u
+xrp7 VDD SREP VSS rppd w=5u l=6.305u
+xrp8 VDD SREP VSS rppd w=5u l=6.305u
+xrp9 VDD SREP VSS rppd w=5u l=6.305u
 
 * node capacitors
 * They are returned to VDD, so a supply step leaves the sensed drops alone.

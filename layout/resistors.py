@@ -15,9 +15,9 @@ PLAN = [
 
 # group: (length um, net at the outer head, net at the VSS side)
 GROUPS = {
-    "E": (6.19, "ET1", "VSS"),
+    "E": (6.28, "ET1", "VSS"),
     "2": (6.28, "TAP2", "VSS"),
-    "R": (6.25, "EREP", "VSS"),
+    "R": (6.28, "EREP", "VSS"),
     "M": (6.28, "VQM", "VSS"),
     "S1": (6.28, "VSET", "SETMID"),
     "S2": (6.28, "SETMID", "VSS"),
