@@ -2,14 +2,23 @@ ditvlna core bench
 .param vbias=0.9
 
 * Stage 1, the replica and Qm sit at their DC points and are quiet at RF. The DAC
-* is off, because VB comes from the bench.
-xcore ET1 ET1 ET1 VB VB VCC1 VCC1 B2P B2N C2P C2N VB VQM VSET VDD VDD
-+ 0 0 0 0 0 0 0 VDD 0 core
+* is off, because VB comes from the bench. The replica's collector (SREP) and Qm's
+* collector (the core's VDD pin, which also feeds the idle DAC) have their own
+* sources, so each group's current is read on its own.
+xcore E1P E1N ET1 VB VB VCC1 VCC1 B2P B2N C2P C2N VB VQM VSET SREP VQMC
++ 0 0 0 0 0 0 0 VQMC 0 core
+
+* T1 emitter half-windings
+* The lumped T1 lies outside the core, so each half-winding with its feed stands in
+* here as its DC resistance, 0.3 ohm for a drawn TopMetal2 winding.
+rt1p E1P ET1 0.3
+rt1n E1N ET1 0.3
 
 * supplies and base bias
 vcc1 VCC1 0 dc {vdd}
 vcc2 VCC2 0 dc {vdd}
-vdd VDD 0 dc {vdd}
+vsrep SREP 0 dc {vdd}
+vqmc VQMC 0 dc {vdd}
 vvb VB 0 dc {vbias}
 
 * bias tees
@@ -43,6 +52,7 @@ if vb_trim <= 0
   quit 1
 end
 alterparam vbias = $&vb_trim
+set vb_fixed = $&vb_trim
 reset
 
 * check the stage current at that VB
@@ -50,10 +60,18 @@ op
 let stage2_ma = -i(vcc2) * 1e3
 echo "stage2_ma = $&stage2_ma"
 
-* sweep 1 to 110 GHz in 0.25 GHz steps
-sp lin 437 1e9 110e9
+* collector currents of every group at that VB, for the emitter path balance
+dc vvb $vb_fixed $vb_fixed 1m
+let stage1 = -i(vcc1)
+let stage2 = -i(vcc2)
+let replica = -i(vsrep)
+let qm = -i(vqmc)
 set wr_singlescale
 set wr_vecnames
+wrdata core_bias.dat stage1 stage2 replica qm
+
+* sweep 1 to 110 GHz in 0.25 GHz steps
+sp lin 437 1e9 110e9
 wrdata core.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 .endc
 .end

@@ -227,6 +227,34 @@ def make_core():
     damage("core_neutral.dat", "core_garbled.dat", "garble")
 
 
+# Collector currents of the core bench's bias point (A): stage 1, stage 2, replica, Qm.
+# With the replica at 4 mA the unit current is 0.5 mA.
+CORE_BIAS = {
+    "core_bias_stage1_high.dat": (1.010e-3, 9.960e-3, 4.0e-3),    # +1.0 % and -0.4 %
+    "core_bias_stage2_high.dat": (0.997e-3, 10.080e-3, 4.0e-3),   # -0.3 % and +0.8 %
+    "core_bias_stage1_low.dat": (0.988e-3, 10.040e-3, 4.0e-3),    # -1.2 % and +0.4 %
+}
+
+
+def write_bias(name, names, rows):
+    write_wrdata(os.path.join(CASES, name), ["v-sweep"] + names,
+                 [np.array(column) for column in zip(*rows)])
+
+
+def make_core_bias():
+    names = ["stage1", "stage2", "replica", "qm"]
+    for name, (stage1, stage2, replica) in CORE_BIAS.items():
+        write_bias(name, names, [(1.0, stage1, stage2, replica, 0.5e-3)])
+
+    # damaged copies
+    stage1, stage2, replica = CORE_BIAS["core_bias_stage1_high.dat"]
+    write_bias("core_bias_no_replica.dat", ["stage1", "stage2", "qm"], [(1.0, stage1, stage2, 0.5e-3)])
+    write_bias("core_bias_two_points.dat", names,
+               [(1.0, stage1, stage2, replica, 0.5e-3), (1.1, stage1, stage2, replica, 0.5e-3)])
+    write_bias("core_bias_dead_replica.dat", names, [(1.0, stage1, stage2, 0.0, 0.5e-3)])
+    damage("core_bias_stage1_high.dat", "core_bias_garbled.dat", "garble")
+
+
 def make_example():
     """Two rows as ngspice 45 wrote them, for the column pairing."""
     with open(os.path.join(CASES, "wrdata_example.dat"), "w") as handle:
@@ -244,6 +272,7 @@ def main():
     make_noise()
     make_tone()
     make_core()
+    make_core_bias()
     print("make_cases: done")
 
 

@@ -37,12 +37,13 @@ def pair_figures(c_bc, c_neutral, gm, g_base, c_base, c_bases, g_collector, c_co
             "c2_cap_ff": ((c_collector + c_bc + c_neutral) / 2 + c_collectors) * 1e15}
 
 
-def run_post(case_name, folder):
-    """Run core_post.py on case_name as core.dat (None: no file)."""
-    if case_name is not None:
-        shutil.copy(os.path.join(CASES, case_name), folder / "core.dat")
+def run_post(case_name, folder, bias="core_bias_stage1_high.dat"):
+    """Run core_post.py on case_name as core.dat and bias as core_bias.dat (None: no file)."""
+    for name, target in ((case_name, "core.dat"), (bias, "core_bias.dat")):
+        if name is not None:
+            shutil.copy(os.path.join(CASES, name), folder / target)
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    print(f"  core bench: core_post.py on {case_name}", flush=True)
+    print(f"  core bench: core_post.py on {case_name} and {bias}", flush=True)
     result = subprocess.run([sys.executable, os.path.join(BENCHES, "core_post.py")],
                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     figures = {name: float(value) for name, value in FIGURE_LINE.findall(result.stdout)}
@@ -103,6 +104,30 @@ def test_core_post_fails(tmp_path, name):
     assert figures == {}
 
 
+# Emitter path balance
+
+@pytest.mark.parametrize("bias, stage1, stage2, worst", [
+    ("core_bias_stage1_high.dat", 1.0, -0.4, 1.0),
+    ("core_bias_stage2_high.dat", -0.3, 0.8, 0.8),
+    ("core_bias_stage1_low.dat", -1.2, 0.4, 1.2),
+])
+def test_core_post_balance(tmp_path, bias, stage1, stage2, worst):
+    result, figures = run_post("core_neutral.dat", tmp_path, bias)
+    assert result.returncode == 0, result.stderr
+    assert figures["stage1_balance_pct"] == pytest.approx(stage1, abs=1e-4)
+    assert figures["stage2_balance_pct"] == pytest.approx(stage2, abs=1e-4)
+    assert figures["emitter_balance_pct"] == pytest.approx(worst, abs=1e-4)
+
+
+@pytest.mark.parametrize("bias", [None, "sparam_empty.dat", "core_bias_garbled.dat", "core_bias_no_replica.dat",
+                                  "core_bias_two_points.dat", "core_bias_dead_replica.dat", "core_neutral.dat"])
+def test_core_post_balance_fails(tmp_path, bias):
+    result, figures = run_post("core_neutral.dat", tmp_path, bias)
+    assert result.returncode != 0
+    assert "core_bias.dat" in result.stderr
+    assert figures == {}
+
+
 # Deck and post script on a stand-in pair
 
 STAND_IN = """
@@ -129,6 +154,11 @@ cbcp B2P C2P {c_bc}
 cbcn B2N C2N {c_bc}
 cnp B2P C2N {c_neutral}
 cnn B2N C2P {c_neutral}
+* stage 1 and the replica sink their units' share of the same law, scaled
+gq1p C1P VSS B1P REF {gm / 10 * stage1_scale}
+gq1n C1N VSS B1N REF {gm / 10 * stage1_scale}
+grep SREP VSS VB REF {gm * 0.8 * replica_scale}
+gqm VDD VSS VB REF {gm / 10}
 rq1 ET1 VSS 1k
 rvb VB VSS 1k
 rq VQM VSS 1k
@@ -138,6 +168,7 @@ rset VSET VSS 1k
 
 
 def run_deck(folder, **values):
+    values = dict({"stage1_scale": 1, "replica_scale": 1}, **values)
     params = " ".join(f"{name}={value}" for name, value in values.items())
     text = (open(os.path.join(BENCHES, "core.sp")).read().replace(".end\n", "")
             + f".param vdd=1.2 {params}\n" + STAND_IN + ".end\n")
@@ -167,11 +198,29 @@ def test_deck_finds_vb_and_pair_figures(tmp_path, gm, offset, vb):
     assert figures["stage2_ma"] == pytest.approx(10, abs=0.01)
 
     # check that the bias tees and DC blocks leave the pair's own figures
-    result, measured = run_post(None, tmp_path)
+    result, measured = run_post(None, tmp_path, None)
     assert result.returncode == 0, result.stderr
     for figure, value in pair_figures(**pair).items():
         print(f"  core bench: {figure} {measured[figure]:.4f} against {value:.4f}", flush=True)
         assert measured[figure] == pytest.approx(value, abs=0.2 if figure.endswith("_ff") else 0.05), figure
+
+
+@pytest.mark.parametrize("stage1_scale, replica_scale", [(1.02, 1.0), (1.0, 1.01)])
+def test_deck_balance(tmp_path, stage1_scale, replica_scale):
+    pair = dict(make_cases.CORE_PAIR, gm=10e-3)
+    failed, _ = run_deck(tmp_path, offset=0.5, stage1_scale=stage1_scale, replica_scale=replica_scale, **pair)
+    assert not failed, (tmp_path / "core_bench.log").read_text()[-2000:]
+
+    # the replica sets the unit current, so stage 2 reads its inverse
+    result, measured = run_post(None, tmp_path, None)
+    assert result.returncode == 0, result.stderr
+    stage1 = (stage1_scale / replica_scale - 1) * 100
+    stage2 = (1 / replica_scale - 1) * 100
+    print(f"  core bench: balance {measured['stage1_balance_pct']:.4f} and "
+          f"{measured['stage2_balance_pct']:.4f} against {stage1:.4f} and {stage2:.4f}", flush=True)
+    assert measured["stage1_balance_pct"] == pytest.approx(stage1, abs=0.01)
+    assert measured["stage2_balance_pct"] == pytest.approx(stage2, abs=0.01)
+    assert measured["emitter_balance_pct"] == pytest.approx(max(abs(stage1), abs(stage2)), abs=0.01)
 
 
 def test_deck_fails_when_no_vb_gives_10ma(tmp_path):

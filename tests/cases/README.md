@@ -18,3 +18,5 @@ Every file here except this one is written by `tests/make_cases.py`. Run it from
 | `core_neutral.dat` | the `core` bench's stage-2 pair as an admittance network (each pin 20 mS and 40 fF at the base, 5 mS and 30 fF at the collector, 5 fF between the bases, 3 fF between the collectors, Cbc 10 fF, 8 fF neutralising, gm 100 mS a side). abs(Sdd12) -34.47 dB, abs(Sdd21) 7.84 dB, 34 fF at B2, 27 fF at C2 |
 | `core_half_neutral.dat` | the same with 4 fF neutralising. abs(Sdd12) -25.32 dB, abs(Sdd21) 7.45 dB, 32 fF at B2, 25 fF at C2 |
 | `core_garbled.dat`, `core_no_61ghz.dat`, `core_no_s12.dat` | must be refused |
+| `core_bias_stage1_high.dat`, `core_bias_stage2_high.dat`, `core_bias_stage1_low.dat` | the `core` bench's collector currents with the replica at 4 mA (0.5 mA a unit). Stage errors +1.0 and -0.4 %, -0.3 and +0.8 %, -1.2 and +0.4 %, so the worst magnitude is 1.0, 0.8 and 1.2 % |
+| `core_bias_garbled.dat`, `core_bias_no_replica.dat`, `core_bias_two_points.dat`, `core_bias_dead_replica.dat` | must be refused |
