@@ -4,14 +4,24 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from kit import cuts, new_layout, pin, place, rect, via, write  # noqa: E402
+from kit import cuts, jump, new_layout, pin, place, rect, via, write  # noqa: E402
 from dac import draw_dac  # noqa: E402
 import hbts  # noqa: E402
+import resistors  # noqa: E402
 from resistors import draw_resistors  # noqa: E402
 
 GAP_DAC = 3.0     # DAC top to resistor array bottom
 GAP_RES = 4.0     # resistor array top to HBT array bottom, room for the ET1 jog
 PORT = 2.0        # length of a port's pin box along its wire
+
+# replica: drop from each edge strap and a Metal4 bar over the EREP bus on to the strips
+EREP_DROP = 3.0
+EREP_BAR = (39.5, 20.9)
+# stage 1: TopMetal1 up the symmetry line, narrowed only where it passes the Q1 emitter stacks
+ET1_HALF = 2.5
+ET1_NECK = 0.82
+ET1_NECK_REACH = 2.6
+TOPVIA1 = 0.42
 
 
 def moved(pad, dx, dy):
@@ -82,26 +92,49 @@ class Core:
         _, x1, _, x2, y_top = self.hbt["TAP2"][0]
         self.drop(x1, x2, y_top, self.res["TAP2"][0])
 
-        # replica emitters from both edge straps
+        # replica emitters from both edge straps, widened below the array
+        bus = self.res["EREP"][0]
         for pad in self.hbt["EREP"]:
             _, x1, _, x2, y_top = pad
-            bus = self.res["EREP"][0]
-            self.widen(bus, x2 if x2 > 0 else x1)
-            self.drop(x1, x2, y_top, bus)
+            side = 1 if x2 > 0 else -1
+            outer = x2 if side > 0 else x1
+            inner = outer - side * EREP_DROP
+            self.widen(bus, outer)
+            rect(self.top, "Metal4", x1, bus[2], x2, y_top)
+            rect(self.top, "Metal4", outer, bus[2], inner, self.bottom_hbt)
+            cuts(self.top, "Via3", outer, bus[2], inner, bus[4])
+
+            # A Metal4 bar doubles the bus on to the strips. It stops short of the VSS strap
+            # that rises at x = 40 um on the east side, and the west side is drawn the same.
+            rect(self.top, "Metal4", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
+            cuts(self.top, "Via3", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
 
         # Qm emitter: its resistor, then on to the south edge as a port
         self.strap_through("VQM", self.res["VQM"][0])
 
-        # stage 1 emitter tap: up the symmetry line to the north edge, facing T1
-        _, _, y1, _, y2 = self.res["ET1"][0]
-        y = (y1 + y2) / 2
-        x_tap = 8.0
-        via(self.top, "Metal3", "TopMetal1", x_tap, y)
-        jog = self.bottom_hbt - GAP_RES / 2
-        rect(self.top, "TopMetal1", x_tap - 0.82, y - 0.82, x_tap + 0.82, jog + 0.82)
-        rect(self.top, "TopMetal1", -0.82, jog - 0.82, x_tap + 0.82, jog + 0.82)
-        rect(self.top, "TopMetal1", -0.82, jog - 0.82, 0.82, self.top_edge)
-        self.ports.append(("ET1", "TopMetal1", -0.82, self.top_edge - PORT, 0.82, self.top_edge))
+        # stage 1 emitter tap: a stack over each strip, a bar between them, then up the
+        # symmetry line to the north edge, facing T1
+        _, _, y1, _, _ = self.res["ET1"][0]
+        y2 = self.bottom_hbt - GAP_RES / 2
+        strip = [self.res_x + resistors.body_left(1) + offset for offset in resistors.ET1_STRIP]
+        for x1, x2 in (strip, [-strip[1], -strip[0]]):
+            self.stack_to_top_metal1(x1, y1, x2, y2)
+        rect(self.top, "TopMetal1", strip[0], y1, -strip[0], y2)
+
+        # the route narrows only where it passes the Q1 emitter stacks
+        neck = (self.hbt_y - ET1_NECK_REACH, self.hbt_y + ET1_NECK_REACH)
+        rect(self.top, "TopMetal1", -ET1_HALF, y1, ET1_HALF, neck[0])
+        rect(self.top, "TopMetal1", -ET1_NECK, neck[0], ET1_NECK, neck[1])
+        rect(self.top, "TopMetal1", -ET1_HALF, neck[1], ET1_HALF, self.top_edge)
+        self.ports.append(("ET1", "TopMetal1", -ET1_HALF, self.top_edge - PORT, ET1_HALF, self.top_edge))
+
+    def stack_to_top_metal1(self, x1, y1, x2, y2):
+        """Metal3 to TopMetal1 over a whole box, every via layer filled with cuts."""
+        jump(self.top, "Metal3", "Metal5", x1, y1, x2, y2)
+        rect(self.top, "TopMetal1", x1, y1, x2, y2)
+        # TopVia1 at its own pitch, 0.42 um inside the box for the TopMetal1 enclosure
+        inner = (x1 + TOPVIA1, y1 + TOPVIA1, x2 - TOPVIA1, y2 - TOPVIA1)
+        cuts(self.top, "TopVia1", *inner, size=TOPVIA1, space=TOPVIA1, inset=0.0)
 
     def join_set(self):
         # VSET from Rset down to the DAC and on to the south edge

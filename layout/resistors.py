@@ -52,8 +52,12 @@ TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
 RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
-EREP_STRIP = {1: (0.2, 1.2), 2: (3.8, 4.8)}
-ET1_STRIP = (3.8, 4.4)
+# The emitter strips take the whole free width of their columns, and the one of column 1
+# reaches into the gap, so that their wiring stays a few ohms a unit.
+EREP_STRIP = {1: (-0.6, 1.2), 2: (0.2, 4.8)}
+ET1_STRIP = (1.45, 4.8)
+# heads of the replica (row 0) and stage 1 (row 1) grown into the lower gap for a second row of cuts
+HEAD_GROWTH = 0.55
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
 DUMMY_STRAP = (1.5, 3.5)
@@ -153,11 +157,11 @@ class Array:
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
-    def strip(self, x1, x2, y1, y2):
-        """A Metal2 strip that passes under the TAP2 bus on Metal1."""
+    def strip(self, x1, x2, y1, y2, low_bottom):
+        """A Metal2 strip that passes under the TAP2 bus on Metal1, two rows of cuts each side."""
         tap2 = self.bus_y["TAP2"]
-        low = (self.head_top + 0.2, self.head_top + 0.51)
-        high = (tap2[1] + 0.14, tap2[1] + 0.45)
+        low = (low_bottom, tap2[0] - 0.11)
+        high = (tap2[1] + 0.14, tap2[1] + 0.88)
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
         kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
         kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
@@ -296,26 +300,34 @@ class Array:
         et1 = self.bus_y["ET1"]
 
         # replica: a strip from each row 0 head through the row 2 head to the bus
+        # The row 2 head runs on into the Metal1 crossing, so its cuts are those of the crossing.
         for column in (1, 2):
             x = body_left(column)
             x1, x2 = x + EREP_STRIP[column][0], x + EREP_STRIP[column][1]
             low = self.net_head(0, column)
             high = self.net_head(2, column)
+            # cuts stay over the head's own Metal1
+            c1, c2 = max(x1, x + 0.05), min(x2, x + WIDTH - 0.05)
             if mirror:
                 x1, x2 = CELL_W - x2, CELL_W - x1
-            self.strip(x1, x2, low[0], erep[1])
-            cuts(cell, "Via1", x1, low[0], x2, low[1])
-            cuts(cell, "Via1", x1, high[0], x2, high[1])
+                c1, c2 = CELL_W - c2, CELL_W - c1
+            grown = (low[0], low[1] + HEAD_GROWTH)
+            kit.rect(cell, "Metal1", c1, grown[0], c2, grown[1])
+            self.strip(x1, x2, low[0], erep[1], high[0])
+            cuts(cell, "Via1", c1, grown[0], c2, grown[1])
             cuts(cell, "Via2", x1, erep[0], x2, erep[1])
 
         # stage 1 tap
         x = body_left(1)
         x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
         head = self.net_head(1, 1)
+        crossing = self.net_head(2, 1)[1] + 0.23
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-        self.strip(x1, x2, head[0], et1[1])
-        cuts(cell, "Via1", x1, head[0], x2, head[1])
+        grown = (head[0] - HEAD_GROWTH, head[1])
+        kit.rect(cell, "Metal1", x1, grown[0], x2, grown[1])
+        self.strip(x1, x2, grown[0], et1[1], crossing)
+        cuts(cell, "Via1", x1, grown[0], x2, grown[1])
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
     def draw_centre(self):
