@@ -247,6 +247,7 @@ class Array:
         tap2 = self.bus_y["TAP2"]
         for mirror in (False, True):
             # widen the heads of the lower gap and join them across the column gaps
+            widened = []
             for row in (0, 1):
                 columns = [c for c in range(6) if self.group(row, c) == "2"]
                 y1, y2 = self.net_head(row, columns[0])
@@ -257,21 +258,24 @@ class Array:
                 left = body_left(columns[0]) + 0.02
                 right = body_left(columns[-1]) + WIDTH - 0.02
                 self.rect("Metal1", left, min(y1, outer[0]), right, max(y2, outer[1]), mirror)
-                # Double the joined heads on Metal2 over the widened part only, where
-                # no other strip crosses. Over the head it would add fringe to the bodies.
-                self.rect("Metal2", body_left(3) + 0.02, outer[0], right, outer[1], mirror)
-                for column in columns:
-                    if column < 3:
-                        continue
-                    x = body_left(column)
-                    x1, x2 = (x + 0.3, x + WIDTH - 0.3)
-                    if mirror:
-                        x1, x2 = CELL_W - x2, CELL_W - x1
-                    cuts(cell, "Via1", x1, outer[0], x2, outer[1])
-                x1, x2 = body_left(5) + RISER[0], body_left(5) + RISER[1]
+                widened.append(outer)
+
+            # Fill the lower gap of columns 3 to 5, where both rows are stage 2, so the
+            # widened heads become one plane with three rows of cuts. Metal2 stays off the
+            # heads, where it would add fringe to the bodies.
+            plane = (widened[0][0], widened[1][1])
+            self.rect("Metal1", body_left(3) + 0.02, plane[0], body_left(5) + WIDTH - 0.02, plane[1], mirror)
+            self.rect("Metal2", body_left(3) + 0.02, plane[0], body_left(5) + WIDTH - 0.02, plane[1], mirror)
+            for column in (3, 4, 5):
+                x = body_left(column)
+                x1, x2 = (x + 0.3, x + WIDTH - 0.3)
                 if mirror:
                     x1, x2 = CELL_W - x2, CELL_W - x1
-                cuts(cell, "Via2", x1, outer[0], x2, outer[1])
+                cuts(cell, "Via1", x1, plane[0], x2, plane[1])
+            x1, x2 = body_left(5) + RISER[0], body_left(5) + RISER[1]
+            if mirror:
+                x1, x2 = CELL_W - x2, CELL_W - x1
+            cuts(cell, "Via2", x1, plane[0], x2, plane[1])
 
             # riser from the lower gap to the bus
             x = body_left(5)
