@@ -45,8 +45,10 @@ CELL_W = X0 + (COLUMNS - 1) * PITCH_X + WIDTH + X0
 CENTRE_X = X0 + 6 * PITCH_X + WIDTH / 2
 CENTRE_Y = CENTRE_Y0 + PITCH_Y
 
-# Stage 2 heads are widened into the gap to carry the row's current sideways.
-HEAD_EXTRA = 0.4
+# Stage 2 heads are widened into the gap to carry the row's current sideways
+# (1.5 mA into the riser on Metal1 and Metal2, SG13G2 Process Specification,
+# section 2.15).
+HEAD_EXTRA = 0.6
 # row 2 stage 2 heads, widened for their stacks
 TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
@@ -60,7 +62,9 @@ ET1_STRIP = (1.45, 4.8)
 HEAD_GROWTH = 0.55
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
-DUMMY_STRAP = (1.5, 3.5)
+DUMMY_STRAP = (0.5, 4.5)
+# Qm's head landing, for the cuts that its 0.5 mA asks
+VQM_LANDING = (0.0, 0.8)
 
 VSS_BUS_H = 6.0
 TAP2_GAP = 0.8
@@ -71,6 +75,8 @@ BUSES = [("TAP2", 1.2, None), ("VSET", 0.6, 2.0), ("EREP", 1.5, 0.6),
 # drop, by reaching down over the top of row 2.
 PATCH_DEPTH = 1.2
 
+RAIL_CUT = 0.3
+ET1_CLEAR = 0.8
 CUT = 0.19
 CUT_SPACE = 0.29     # array spacing (V1.b1, V2.b1) used everywhere
 CUT_ENC = 0.05
@@ -149,11 +155,15 @@ class Array:
             x1, x2 = CELL_W - x2, CELL_W - x1
         kit.rect(self.cell, layer_name, x1, y1, x2, y2)
 
-    def riser(self, x, net, head):
+    def riser(self, x, net, head, landing=None):
         """A Metal2 strip of the centre column from a head straight up to its net's bus."""
         x1, x2 = x + CENTRE_STRIPS[net][0], x + CENTRE_STRIPS[net][1]
         bus = self.bus_y[net]
         kit.rect(self.cell, "Metal2", x1, head[0], x2, bus[1])
+        if landing:
+            x1, x2 = x + landing[0], x + landing[1]
+            for y1, y2 in (head, bus):
+                kit.rect(self.cell, "Metal2", x1, y1, x2, y2)
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
@@ -161,7 +171,7 @@ class Array:
         """A Metal2 strip that passes under the TAP2 bus on Metal1, two rows of cuts each side."""
         tap2 = self.bus_y["TAP2"]
         low = (low_bottom, tap2[0] - 0.11)
-        high = (tap2[1] + 0.14, tap2[1] + 0.88)
+        high = (tap2[1] + 0.14, tap2[1] + 1.0)
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
         kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
         kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
@@ -223,12 +233,17 @@ class Array:
         # shared rail of rows 1 and 2, clear of Rset's SETMID head
         self.rail = (min(self.vss_head(1, c)[0] for c in range(COLUMNS)),
                      max(self.vss_head(2, c)[1] for c in range(COLUMNS)))
+        # Each half of the rail leaves only by its dummy column, with Metal3 over
+        # Metal1 for its 5 mA. The cut at the centre column fixes the current in
+        # every segment, and Qm alone uses the centre strap.
         setmid = heads(2, GROUPS["S1"][0])[0]
         left, right = body_left(6) - 0.2, body_left(6) + WIDTH + 0.2
-        kit.rect(cell, "Metal1", 0, self.rail[0], left, self.rail[1])
-        kit.rect(cell, "Metal1", right, self.rail[0], CELL_W, self.rail[1])
+        kit.rect(cell, "Metal1", 0, self.rail[0], left - RAIL_CUT, self.rail[1])
+        kit.rect(cell, "Metal1", right + RAIL_CUT, self.rail[0], CELL_W, self.rail[1])
         self.rail_low = (self.rail[0], setmid[0] - 0.25)
         kit.rect(cell, "Metal1", left, self.rail_low[0], right, self.rail_low[1])
+        for mirror in (False, True):
+            self.rail_metal3(mirror)
 
         # dummy columns: every head onto a strap down to the bus
         for mirror in (False, True):
@@ -241,6 +256,29 @@ class Array:
             for y1, y2 in (lower, self.rail, top_head):
                 x1, x2 = (CELL_W - strap[1], CELL_W - strap[0]) if mirror else strap
                 stack(cell, x1, y1, x2, y2)
+
+    def rail_metal3(self, mirror):
+        """Metal3 over one half of the rail, joined to it between the strips that cross it."""
+        space = 0.21
+        strips = [body_left(1) + EREP_STRIP[1][0], body_left(1) + EREP_STRIP[1][1],
+                  body_left(1) + ET1_STRIP[0], body_left(1) + ET1_STRIP[1],
+                  body_left(2) + EREP_STRIP[2][0], body_left(2) + EREP_STRIP[2][1],
+                  body_left(5) + RISER[0]]
+        start = body_left(0) + DUMMY_STRAP[1]
+        end = strips[-1] - space
+        y1, y2 = self.rail
+        self.rect("Metal3", start, y1, end, y2, mirror)
+        # the stacks keep clear of the ET1 strip, which is the T1 emitter tap
+        edges = strips[1:-1]
+        clear = [space, ET1_CLEAR, ET1_CLEAR, space, space, space]
+        for i, (x1, x2) in enumerate(zip(edges[0::2], edges[1::2] + [strips[-1]])):
+            x1, x2 = x1 + clear[2 * i], x2 - clear[2 * i + 1]
+            # skip the gaps between strips that are too narrow for a stack
+            if x2 - x1 < 1.0:
+                continue
+            if mirror:
+                x1, x2 = CELL_W - x2, CELL_W - x1
+            stack(self.cell, x1, y1, x2, y2)
 
     def draw_stage2(self):
         cell = self.cell
@@ -348,7 +386,7 @@ class Array:
         self.riser(x, "VSET", self.net_head(2, 6))
 
         # Qm from its head in the lower gap to its bus
-        self.riser(x, "VQM", self.net_head(1, 6))
+        self.riser(x, "VQM", self.net_head(1, 6), VQM_LANDING)
 
         # VSS strap from the rail down to the bus
         x1, x2 = x + CENTRE_STRAP[0], x + CENTRE_STRAP[1]
