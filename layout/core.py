@@ -15,8 +15,8 @@ GAP_RES = 4.0     # resistor array top to HBT array bottom, room for the ET1 jog
 PORT = 2.0        # length of a port's pin box along its wire
 
 # replica: drop from each edge strap and a Metal4 bar over the EREP bus on to the strips
-EREP_DROP = 3.0
-EREP_BAR = (39.5, 20.9)
+EREP_DROP = 1.3
+EREP_BAR = None
 # stage 1: TopMetal1 up the symmetry line, narrowed only where it passes the Q1 emitter stacks
 ET1_HALF = 2.5
 ET1_NECK = 0.82
@@ -106,8 +106,9 @@ class Core:
 
             # A Metal4 bar doubles the bus on to the strips. It stops short of the VSS strap
             # that rises at x = 40 um on the east side, and the west side is drawn the same.
-            rect(self.top, "Metal4", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
-            cuts(self.top, "Via3", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
+            if EREP_BAR:
+                rect(self.top, "Metal4", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
+                cuts(self.top, "Via3", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
 
         # Qm emitter: its resistor, then on to the south edge as a port
         self.strap_through("VQM", self.res["VQM"][0])
@@ -116,7 +117,7 @@ class Core:
         # symmetry line to the north edge, facing T1
         _, _, y1, _, _ = self.res["ET1"][0]
         y2 = self.bottom_hbt - GAP_RES / 2
-        strip = [self.res_x + resistors.body_left(1) + offset for offset in resistors.ET1_STRIP]
+        strip = [self.res_x + resistors.body_left(1) + offset for offset in resistors.ET1_STACK]
         for x1, x2 in (strip, [-strip[1], -strip[0]]):
             self.stack_to_top_metal1(x1, y1, x2, y2)
         rect(self.top, "TopMetal1", strip[0], y1, -strip[0], y2)

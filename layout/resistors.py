@@ -56,10 +56,17 @@ RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
 # The emitter strips take the whole free width of their columns, and the one of column 1
 # reaches into the gap, so that their wiring stays a few ohms a unit.
-EREP_STRIP = {1: (-0.6, 1.2), 2: (0.2, 4.8)}
-ET1_STRIP = (1.45, 4.8)
+EREP_STRIP = {1: (-0.6, 0.8), 2: (3.4, 4.8)}
+ET1_STRIP = (3.8, 4.8)
+# the stack from the ET1 bus up to TopMetal1 above each strip
+ET1_STACK = (2.8, 4.8)
 # heads of the replica (row 0) and stage 1 (row 1) grown into the lower gap for a second row of cuts
 HEAD_GROWTH = 0.55
+# height of a crossing's via box for one or two rows of cuts
+CROSSING = {1: 0.4, 2: 0.86}
+# Stage 1 and the replica carry a few ohms more on purpose, so that every unit sees the
+# wiring drop of a stage 2 unit: the ET1 strips with one row of cuts, the replica strips narrower.
+ET1_ROWS = 1
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
 DUMMY_STRAP = (0.5, 4.5)
@@ -167,11 +174,11 @@ class Array:
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
-    def strip(self, x1, x2, y1, y2, low_bottom):
-        """A Metal2 strip that passes under the TAP2 bus on Metal1, two rows of cuts each side."""
+    def strip(self, x1, x2, y1, y2, low_bottom, rows=2):
+        """A Metal2 strip that passes under the TAP2 bus on Metal1, rows of cuts each side."""
         tap2 = self.bus_y["TAP2"]
-        low = (low_bottom, tap2[0] - 0.11)
-        high = (tap2[1] + 0.14, tap2[1] + 1.0)
+        low = (low_bottom if rows == 2 else tap2[0] - 0.11 - CROSSING[rows], tap2[0] - 0.11)
+        high = (tap2[1] + 0.14, tap2[1] + 0.14 + CROSSING[rows])
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
         kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
         kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
@@ -366,9 +373,9 @@ class Array:
         crossing = self.net_head(2, 1)[1] + 0.23
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-        grown = (head[0] - HEAD_GROWTH, head[1])
+        grown = (head[0] - (HEAD_GROWTH if ET1_ROWS == 2 else 0.0), head[1])
         kit.rect(cell, "Metal1", x1, grown[0], x2, grown[1])
-        self.strip(x1, x2, grown[0], et1[1], crossing)
+        self.strip(x1, x2, grown[0], et1[1], crossing, ET1_ROWS)
         cuts(cell, "Via1", x1, grown[0], x2, grown[1])
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
