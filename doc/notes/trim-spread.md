@@ -98,3 +98,16 @@ The same target on the extracted core (`make mismatch MISMATCH_JOBS=7`, 47 minut
 The extraction adds no mismatch of its own (its capacitors carry none, and every device keeps its size), but its netlist lists the devices in another order and holds the dummies, each of which draws its own area. The same seeds therefore give a new set of samples. A sigma from 100 samples is uncertain by about 7 %, so the two runs (1.58 % and 1.76 % for stage 1) agree with one spread near 1.67 %. The sigma aim of stage 1 is missed, and sample 12 lies at 3.0 sigma, beyond the 5 % of the specification's row. The ten samples of `stage_current_mismatch` in CI stay within 2.24 %. The miss is listed in `signoff/pending`.
 
 Stage 1's own two units give most of its spread (1.37 % in the fit above). It shrinks only with more emitter degeneration, which the 1.14 V supply does not leave, or with more units in stage 1 at a lower J, which changes the input match and the noise, so it is left for a later step.
+
+## Stage 1 resistors for a drawn T1
+
+The lumped T1 carries its RF loss at DC, 5.17 ohm in each emitter half-winding with its feed, which a drawn TopMetal2 winding does not (design review R26). The stage 1 emitter resistors (`xre1_1`, `xre1_2`) are therefore back at 6.28 um (340 ohm), like every other group, and the winding's 0.3 ohm counts in stage 1's emitter wiring (design note "Emitter wiring resistance"). At the same time the replica's resistors are back at 6.28 um, and the 0.5 % that they were short moved into the sense pair. Rrep's nine units are 6.305 um long (0.41 % longer than Rref), so the trim leaves the replica that much below the reference copy and takes out the same three offsets (reference copy, replica VCE and stage 2 base current) without spoiling the match of the emitter resistors.
+
+Both runs below are `signoff sim signoff/ditvlna.toml top --corner tt` on the extracted core (capacitance only) with the lumped T1 of this tree, which still carries 5.17 ohm a half, so stage 1 now reads low by about the winding's drop. Mismatch is off.
+
+| Run | Stage 1 resistors | Replica resistors | Rrep unit | Code | Stage 1 | Stage 2 |
+|---|---|---|---|---|---|---|
+| build/runs/top_c_before | 6.19 um | 6.25 um | 6.28 um | 39 | 1.00269 mA (+0.27 %) | 10.0046 mA (+0.05 %) |
+| build/runs/top_c_after | 6.28 um | 6.28 um | 6.305 um | 39 | 0.99171 mA (-0.83 %) | 10.0047 mA (+0.05 %) |
+
+Stage 2 did not move, so the sense pair's ratio takes out what the short replica resistors took out. Stage 1 fell by 1.10 %, which the drawn T1 (0.3 ohm a half) will give back. The mismatch spread was not run again.
