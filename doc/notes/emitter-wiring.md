@@ -46,6 +46,8 @@ Before the change, the ET1 strips reached their resistor heads through single Vi
 
 The first three columns use ideal VSS, the last two the extracted VSS network, which adds about 2 ohm a unit to stage 2 against the replica. A positive difference means more wiring than the replica's, so the stage runs low at a fixed VB. Every figure is an estimate on the extracted layout as described above, not a simulation.
 
+The current density check that `make layout` runs still holds its 20 % margin everywhere. On the new paths the least margin is 52 % at ET1's single-unit head and crossings (two Via1 cuts each for 0.53 mA), 71 % at each EREP drop (nine Via3 cuts for 2.1 mA) and 33 % in each EREP crossing's 1.4 um of Metal1. The ET1 tap itself holds 24 Via3, 24 Via4 and three TopVia1 a side, where the design note "Core current density" lists the kit stack's four Via3, four Via4 and one TopVia1.
+
 Qm's route was left as drawn. Its wiring lies between the point that the regulator senses and Qm's resistor, so it only shifts the VSET that the regulator needs, and the trim takes that out with the code.
 
 The changes cost capacitance on ET1, from 30.8 fF to 45.8 fF on the capacitance-only extraction (17.3 fF of it to VSS and 8.0 fF to TAP2, under the wider TopMetal1), and TAP2 rises from 93.1 to 102.6 fF, mostly with main's wider strap. `signoff sim signoff/ditvlna.toml sparam --corner tt,ss_hot,ss_cold,ff_cold` (build/runs/sparam_final) still meets every row, with common-mode mu at least 1.306 (ff_cold), S21 at least 14.34 dB across the band (ss_hot) and CMRR at least 43.6 dB, and `noise` gives 5.89 dB at ss_hot and 4.53 dB at tt (build/runs/noise_final).
