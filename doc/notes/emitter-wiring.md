@@ -33,6 +33,8 @@ Each group's wiring drop was therefore estimated in two parts, with scratch scri
 | Before the current density repair (mV) | 5.3 | 15.7 | 6.9 |
 | After it (mV) | 5.3 | 11.4 | 7.56 |
 
+The hand figures were checked against the one path per group that Magic's netlist does hold, from the unit that carries the root to where the group leaves the array. It gives 8.89 ohm from the replica unit in row -3, column -4 to the foot of its strap, against 7.8 ohm by hand, and 2.18 ohm from the stage 2 unit in row -2 to the TAP2 bus, against 1.5 ohm. The differences are about the eight Via1 cuts inside each npn13G2 cell (1.1 ohm), which every unit has alike.
+
 The drop common to all groups through the VSS network cancels, so the tables give each group's wiring with ideal VSS and each stage's difference to the replica with the extracted VSS network. The hand part is good to perhaps 20 %, so the estimate cannot resolve the 2 ohm a unit that the 0.5 % row allows.
 
 ## Wiring per unit

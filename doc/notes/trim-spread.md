@@ -103,7 +103,7 @@ Stage 1's own two units give most of its spread (1.37 % in the fit above). It sh
 
 The lumped T1 carries its RF loss at DC, 5.17 ohm in each emitter half-winding with its feed, which a drawn TopMetal2 winding does not (design review R26). The stage 1 emitter resistors (`xre1_1`, `xre1_2`) are therefore back at 6.28 um (340 ohm), like every other group, and the winding's 0.3 ohm counts in stage 1's emitter wiring (design note "Emitter wiring resistance"). At the same time the replica's resistors are back at 6.28 um, and the 0.5 % that they were short moved into the sense pair. Rrep's nine units are 6.305 um long (0.41 % longer than Rref), so the trim leaves the replica that much below the reference copy and takes out the same three offsets (reference copy, replica VCE and stage 2 base current) without spoiling the match of the emitter resistors.
 
-Both runs below are `signoff sim signoff/ditvlna.toml top --corner tt` on the extracted core (capacitance only) with the lumped T1 of this tree, which still carries 5.17 ohm a half, so stage 1 now reads low by about the winding's drop. Mismatch is off.
+Both runs below are `signoff sim signoff/ditvlna.toml top --corner tt` on the extracted core (capacitance only) with the lumped T1 of this tree, which still carries 5.17 ohm a half, so stage 1 now reads low by about the winding's drop. The figures are those of the run without mismatch (the second run left the samples out with `--samples 0`).
 
 | Run | Stage 1 resistors | Replica resistors | Rrep unit | Code | Stage 1 | Stage 2 |
 |---|---|---|---|---|---|---|
