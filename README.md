@@ -134,7 +134,7 @@ make flow        # the trim logic through the stock OpenROAD flow, into build/fl
 | `ditvlna` model | `model/ditvlna.va` | Verilog-A behavioural model under OpenVAF, fitted by the `model` testbench |
 | `trim_sar` layout | `flow/` | the kit's stock OpenROAD flow and its checks, described in [Trim logic layout](doc/flow.md) |
 
-Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction holds capacitance only. Four planted faults in `tests/faults/` are each caught by `signoff run`. T1 wound with positive coupling fails the `s11` row. T2's primary halves coupled with the wrong sign fail `s21_band`, and they move the behavioural model's fitted gain down by 4.0 to 4.6 dB and its centre 3 to 4 GHz below the band (design note "Planted circuit fault in T2"). The outer neutralisation rows drawn to the wrong base fail the `core` bench's `q2_isolation` row, and a search in `rtl/trim_sar.sv` that ends one bit early fails the logic testbench.
+Coils and transformers are lumped half-windings with every coupling, a series resistance for Q = 12 at 61 GHz on the differential inductance, an estimated capacitance to substrate, and the series inductance of each feed from the core's port, routes inside the core included, because the core's extraction holds capacitance only. Five planted faults in `tests/faults/` are each caught by `signoff run`. T1 wound with positive coupling fails the `s11` row. T2's primary halves coupled with the wrong sign fail `s21_band`, and they move the behavioural model's fitted gain down by 4.0 to 4.6 dB and its centre 3 to 4 GHz below the band (design note "Planted circuit fault in T2"). The outer neutralisation rows drawn to the wrong base fail the `core` bench's `q2_isolation` row, stage 1's emitter resistors left at 6.19 um (sized for the lumped winding's 5.17 ohm) fail its `emitter_balance` row at 1.04 to 1.07 %, and a search in `rtl/trim_sar.sv` that ends one bit early fails the logic testbench.
 
 ## Ports
 

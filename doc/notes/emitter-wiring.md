@@ -65,7 +65,7 @@ The `core` bench gives the replica's collector (SREP) and Qm's collector (the co
 | ss_cold | -0.066 % | 0.000 % | 0.066 % |
 | ff_cold | -0.080 % | 0.000 % | 0.080 % |
 
-On this extraction the row sees only the resistor ratios and the T1 stand-in, because no wire carries resistance. Before the resistor change (build/runs/core_c_tt, stage 1 at 6.19 um and the replica at 6.25 um) it read +0.68 % and -0.37 % at tt. The row guards the resistor match on every extraction, and will see the wiring once the extraction places the HBT terminals.
+On this extraction the row sees only the resistor ratios and the T1 stand-in, because no wire carries resistance. Before the resistor change (build/runs/core_c_tt, stage 1 at 6.19 um and the replica at 6.25 um) it read +0.68 % and -0.37 % at tt. The row guards the resistor match on every extraction, and will see the wiring once the extraction places the HBT terminals. A planted fault (`tests/faults/stage1_resistors_short.patch`) draws and netlists stage 1's resistors at 6.19 um again, and the row fails with 1.04 to 1.07 % over the four corners (`signoff run signoff/core.toml`).
 
 ## Whole circuit
 
