@@ -14,9 +14,6 @@ GAP_DAC = 3.0     # DAC top to resistor array bottom
 GAP_RES = 4.0     # resistor array top to HBT array bottom, room for the ET1 jog
 PORT = 2.0        # length of a port's pin box along its wire
 
-# replica: drop from each edge strap and a Metal4 bar over the EREP bus on to the strips
-EREP_DROP = 1.3
-EREP_BAR = None
 # stage 1: TopMetal1 up the symmetry line, narrowed only where it passes the Q1 emitter stacks
 ET1_HALF = 2.5
 ET1_NECK = 0.82
@@ -92,23 +89,14 @@ class Core:
         _, x1, _, x2, y_top = self.hbt["TAP2"][0]
         self.drop(x1, x2, y_top, self.res["TAP2"][0])
 
-        # replica emitters from both edge straps, widened below the array
-        bus = self.res["EREP"][0]
+        # replica emitters from both edge straps
+        # The drops stay as wide as the straps, because the replica's wiring is matched to
+        # stage 2's strap and drop (design note "Emitter wiring resistance").
         for pad in self.hbt["EREP"]:
             _, x1, _, x2, y_top = pad
-            side = 1 if x2 > 0 else -1
-            outer = x2 if side > 0 else x1
-            inner = outer - side * EREP_DROP
-            self.widen(bus, outer)
-            rect(self.top, "Metal4", x1, bus[2], x2, y_top)
-            rect(self.top, "Metal4", outer, bus[2], inner, self.bottom_hbt)
-            cuts(self.top, "Via3", outer, bus[2], inner, bus[4])
-
-            # A Metal4 bar doubles the bus on to the strips. It stops short of the VSS strap
-            # that rises at x = 40 um on the east side, and the west side is drawn the same.
-            if EREP_BAR:
-                rect(self.top, "Metal4", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
-                cuts(self.top, "Via3", side * EREP_BAR[0], bus[2], side * EREP_BAR[1], bus[4])
+            bus = self.res["EREP"][0]
+            self.widen(bus, x2 if x2 > 0 else x1)
+            self.drop(x1, x2, y_top, bus)
 
         # Qm emitter: its resistor, then on to the south edge as a port
         self.strap_through("VQM", self.res["VQM"][0])
