@@ -54,19 +54,18 @@ TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
 RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
-# The emitter strips take the whole free width of their columns, and the one of column 1
-# reaches into the gap, so that their wiring stays a few ohms a unit.
+# The strips set the wiring of stage 1 and the replica, which is matched to the drop in
+# stage 2's strap and drop (design note "Emitter wiring resistance"): the ET1 strips have
+# one row of cuts at the head and at each crossing, and the replica strips stay at least
+# 1.26 um wide for the current in their Metal1 crossing.
 EREP_STRIP = {1: (-0.6, 0.8), 2: (3.4, 4.8)}
 ET1_STRIP = (3.8, 4.8)
 # the stack from the ET1 bus up to TopMetal1 above each strip
 ET1_STACK = (2.8, 4.8)
-# heads of the replica (row 0) and stage 1 (row 1) grown into the lower gap for a second row of cuts
+# replica heads of row 0 grown into the lower gap for a second row of cuts
 HEAD_GROWTH = 0.55
 # height of a crossing's via box for one or two rows of cuts
 CROSSING = {1: 0.4, 2: 0.86}
-# Stage 1 and the replica carry a few ohms more on purpose, so that every unit sees the
-# wiring drop of a stage 2 unit: the ET1 strips with one row of cuts, the replica strips narrower.
-ET1_ROWS = 1
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
 DUMMY_STRAP = (0.5, 4.5)
@@ -174,10 +173,12 @@ class Array:
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
-    def strip(self, x1, x2, y1, y2, low_bottom, rows=2):
+    def strip(self, x1, x2, y1, y2, rows, low_bottom=None):
         """A Metal2 strip that passes under the TAP2 bus on Metal1, rows of cuts each side."""
         tap2 = self.bus_y["TAP2"]
-        low = (low_bottom if rows == 2 else tap2[0] - 0.11 - CROSSING[rows], tap2[0] - 0.11)
+        if low_bottom is None:
+            low_bottom = tap2[0] - 0.11 - CROSSING[rows]
+        low = (low_bottom, tap2[0] - 0.11)
         high = (tap2[1] + 0.14, tap2[1] + 0.14 + CROSSING[rows])
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
         kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
@@ -362,7 +363,7 @@ class Array:
                 c1, c2 = CELL_W - c2, CELL_W - c1
             grown = (low[0], low[1] + HEAD_GROWTH)
             kit.rect(cell, "Metal1", c1, grown[0], c2, grown[1])
-            self.strip(x1, x2, low[0], erep[1], high[0])
+            self.strip(x1, x2, low[0], erep[1], 2, high[0])
             cuts(cell, "Via1", c1, grown[0], c2, grown[1])
             cuts(cell, "Via2", x1, erep[0], x2, erep[1])
 
@@ -370,13 +371,10 @@ class Array:
         x = body_left(1)
         x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
         head = self.net_head(1, 1)
-        crossing = self.net_head(2, 1)[1] + 0.23
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-        grown = (head[0] - (HEAD_GROWTH if ET1_ROWS == 2 else 0.0), head[1])
-        kit.rect(cell, "Metal1", x1, grown[0], x2, grown[1])
-        self.strip(x1, x2, grown[0], et1[1], crossing, ET1_ROWS)
-        cuts(cell, "Via1", x1, grown[0], x2, grown[1])
+        self.strip(x1, x2, head[0], et1[1], 1)
+        cuts(cell, "Via1", x1, head[0], x2, head[1])
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
     def draw_centre(self):
