@@ -8,14 +8,14 @@ The extraction that signs off the core holds capacitance only, so no row saw the
 
 A scratch configuration under `build/` with `parasitics = "rc"` on the core and `signoff extract CONFIG core` gave a netlist with 3702 wire resistors in about 7 s.
 
-Sheet and via resistances were read from the kit's technology files, because the SG13G2 Process Specification is a PDF that no tool on this machine can read. Magic's extraction style and the kit's parasitic technology file (`libs.tech/parasitics/itf/sg13g2_typ.itf`) agree:
+The SG13G2 Process Specification (Rev. 1.2, sections 2.13 and 2.14) gives the sheet and cut resistances below. Its PDF has no text layer that the tools here read, so a scratch script decoded the text from the PDF's font tables. Magic's extraction style and the kit's parasitic technology file (`libs.tech/parasitics/itf/sg13g2_typ.itf`) use the targets.
 
-| Layer | Sheet (ohm/sq) | Cut | Resistance per cut (ohm) |
+| Layer | Sheet, min / target / max (mohm/sq) | Cut | Per cut, min / target / max (ohm) |
 |---|---|---|---|
-| Metal1 | 0.110 | Via1 to Via4 | 9 |
-| Metal2 to Metal5 | 0.088 | TopVia1 | 2.2 |
-| TopMetal1 | 0.018 | TopVia2 | 1.1 |
-| TopMetal2 | 0.011 | | |
+| Metal1 | 85 / 110 / 135 | Via1 to Via4 | 5 / 9 / 20 |
+| Metal2 to Metal5 | 73 / 88 / 103 | TopVia1 | 1 / 2.2 / 4 |
+| TopMetal1 | 15 / 18 / 21 | TopVia2 | 0.5 / 1.1 / 2.2 |
+| TopMetal2 | 7.5 / 11 / 14.5 | | |
 
 The vias do carry their resistance in the extracted netlist. Before the change, the ET1 port reached the ET1 bus through 7.64 ohm. The kit's Metal3 to TopMetal1 stack there holds four Via3, four Via4 and one TopVia1 (6.75 ohm), and the TopMetal1 route adds about 0.96 ohm, 7.71 ohm in all. Without via resistance the path would be under 1 ohm.
 
@@ -47,6 +47,8 @@ Before the change, the ET1 strips reached their resistor heads through single Vi
 | After (795b01a) | 32.6 | 31.3 | 33.9 | +0.6 ohm, about -0.14 % | -0.7 ohm, about +0.17 % |
 
 The first three columns use ideal VSS, the last two the extracted VSS network, which adds about 2 ohm a unit to stage 2 against the replica. A positive difference means more wiring than the replica's, so the stage runs low at a fixed VB. Every figure is an estimate on the extracted layout as described above, not a simulation.
+
+The balance holds at the specification's targets only. The groups reach their totals with different mixes: by hand, about 27 of stage 1's 33 ohm a unit are cuts (the Q1 stacks and the ET1 strip's single rows), against about 14 of stage 2's 31 and 20 of the replica's 34. Cuts spread from 5 to 20 ohm and metal by about 17 %, and no simulated corner moves either. With every cut at 20 ohm and the metal at target, stage 2 would carry about 15 ohm a unit less than the replica (about +3.5 %), and with every cut at 5 ohm stage 1 would carry about 10 ohm less (about +2.4 %). Only lower totals everywhere make this small, and the largest remaining ones lie in `layout/hbts.py`: the Q1 emitter stacks (one TopVia1 and four cuts a layer, 10 ohm a unit), stage 2's row stacks and strap, and the replica's half-height runs with three Via3 cuts.
 
 The current density check that `make layout` runs still holds its 20 % margin everywhere. On the new paths the least margin is 52 % at ET1's single-unit head and crossings (two Via1 cuts each for 0.53 mA), 71 % at each EREP drop (nine Via3 cuts for 2.1 mA) and 33 % in each EREP crossing's 1.4 um of Metal1. The ET1 tap itself holds 24 Via3, 24 Via4 and three TopVia1 a side, where the design note "Core current density" lists the kit stack's four Via3, four Via4 and one TopVia1.
 
