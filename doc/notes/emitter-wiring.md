@@ -48,7 +48,7 @@ Before the change, the ET1 strips reached their resistor heads through single Vi
 
 The first three columns use ideal VSS, the last two the extracted VSS network, which adds about 2 ohm a unit to stage 2 against the replica. A positive difference means more wiring than the replica's, so the stage runs low at a fixed VB. Every figure is an estimate on the extracted layout as described above, not a simulation.
 
-The balance holds at the specification's targets only. The groups reach their totals with different mixes: by hand, about 27 of stage 1's 33 ohm a unit are cuts (the Q1 stacks and the ET1 strip's single rows), against about 14 of stage 2's 31 and 20 of the replica's 34. Cuts spread from 5 to 20 ohm and metal by about 17 %, and no simulated corner moves either. With every cut at 20 ohm and the metal at target, stage 2 would carry about 15 ohm a unit less than the replica (about +3.5 %), and with every cut at 5 ohm stage 1 would carry about 10 ohm less (about +2.4 %). Only lower totals everywhere make this small, and the largest remaining ones lie in `layout/hbts.py`: the Q1 emitter stacks (one TopVia1 and four cuts a layer, 10 ohm a unit), stage 2's row stacks and strap, and the replica's half-height runs with three Via3 cuts.
+The balance holds at the specification's targets only. The groups reach their totals with different mixes: by hand, about 27 of stage 1's 33 ohm a unit are cuts (the Q1 stacks and the ET1 strip's single rows), against about 14 of stage 2's 31 and 20 of the replica's 34 (ideal VSS). Cuts spread from 5 to 20 ohm and metal by about 17 %, and no simulated corner moves either. With every cut at 20 ohm and the metal at target, stage 2 would carry about 10 ohm a unit less than the replica (about +2.5 %) and stage 1 about 8 ohm more (about -1.8 %). With every cut at 5 ohm, stage 1 would carry about 4 ohm less (about +1 %). Only lower totals everywhere make this small, and the largest remaining ones lie in `layout/hbts.py`: the Q1 emitter stacks (one TopVia1 and four cuts a layer, 10 ohm a unit), stage 2's row stacks and strap, and the replica's half-height runs with three Via3 cuts.
 
 The current density check that `make layout` runs still holds its 20 % margin everywhere. On the new paths the least margin is 52 % at ET1's single-unit head and crossings (two Via1 cuts each for 0.53 mA), 71 % at each EREP drop (nine Via3 cuts for 2.1 mA) and 33 % in each EREP crossing's 1.4 um of Metal1. The ET1 tap itself holds 24 Via3, 24 Via4 and three TopVia1 a side, where the design note "Core current density" lists the kit stack's four Via3, four Via4 and one TopVia1.
 
