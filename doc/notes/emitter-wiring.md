@@ -39,7 +39,7 @@ The drop common to all groups through the VSS network cancels, so the tables giv
 
 ## Wiring per unit
 
-Before the change, the ET1 strips reached their resistor heads through single Via1 cuts (about 39 ohm a strip), the ET1 stack held one TopVia1, and the replica's strips had one row of two cuts at each head and crossing. The drawing was then changed in two steps. The first lowered every path that this part owns: strips as wide as their columns with two rows of cuts at each head and crossing, one full stack (Via3, Via4 and a TopVia1 array) over each ET1 strip with a TopMetal1 bar between them and a 5 um TopMetal1 route on the centre line, wider EREP drops with a Metal4 bar over the bus, and stage 2's lower-gap heads filled into one plane. After main's current density repair (a 6.4 um TAP2 strap and drop, 1.3 um EREP straps and a half-height replica run), stage 2 still carried the strap, drop and row stacks that no other group has, about 8 ohm a unit more than the replica. So the second step gives it back to the others: the ET1 strips are 1 um wide with one row of cuts at the head and at each crossing, the replica's strips are 1.4 um wide (the current density check asks at least 1.26 um of Metal1 at the crossing), and the replica's drops are as wide as their straps with no Metal4 bar.
+Before the change, the ET1 strips reached their resistor heads through single Via1 cuts (about 39 ohm a strip), the ET1 stack held one TopVia1, and the replica's strips had one row of two cuts at each head and crossing. The drawing was then changed in two steps. The first lowered every path drawn in `layout/resistors.py` and `layout/core.py`: strips as wide as their columns with two rows of cuts at each head and crossing, one full stack (Via3, Via4 and a TopVia1 array) over each ET1 strip with a TopMetal1 bar between them and a 5 um TopMetal1 route on the centre line, wider EREP drops with a Metal4 bar over the bus, and stage 2's lower-gap heads filled into one plane. After main's current density repair (a 6.4 um TAP2 strap and drop, 1.3 um EREP straps and a half-height replica run), stage 2 still carried the strap, drop and row stacks that no other group has, about 8 ohm a unit more than the replica. So the second step gives it back to the others: the ET1 strips are 1 um wide with one row of cuts at the head and at each crossing, the replica's strips are 1.4 um wide (the current density check asks at least 1.26 um of Metal1 at the crossing), and the replica's drops are as wide as their straps with no Metal4 bar.
 
 | Drawing | Stage 1 (ohm) | Stage 2 (ohm) | Replica (ohm) | Stage 1 against the replica | Stage 2 against the replica |
 |---|---|---|---|---|---|
@@ -55,6 +55,10 @@ The current density check that `make layout` runs still holds its 20 % margin ev
 Qm's route was left as drawn. Its wiring lies between the point that the regulator senses and Qm's resistor, so it only shifts the VSET that the regulator needs, and the trim takes that out with the code.
 
 The changes cost capacitance on ET1, from 30.8 fF to 45.8 fF on the capacitance-only extraction (17.3 fF of it to VSS and 8.0 fF to TAP2, under the wider TopMetal1), and TAP2 rises from 93.1 to 102.6 fF, mostly with main's wider strap. `signoff sim signoff/ditvlna.toml sparam --corner tt,ss_hot,ss_cold,ff_cold` (build/runs/sparam_final) still meets every row, with common-mode mu at least 1.306 (ff_cold), S21 at least 14.34 dB across the band (ss_hot) and CMRR at least 43.6 dB, and `noise` gives 5.89 dB at ss_hot and 4.53 dB at tt (build/runs/noise_final).
+
+## Trim range
+
+The wiring also moves the code that the trim ends on, which no simulation here shows. The regulator holds Qm's VQM port at VSET, and the wiring between Qm's emitter and that port (its Metal3 run, Via3 and edge strap, about 15 ohm by hand) adds to VB as the replica's wiring does. At the trimmed point VSET must therefore rise by the unit current times the replica's wiring less Qm's, while the common VSS drop reaches VSET through Rset as well. With the replica's 33.9 ohm that is about 9.5 mV, or about 14 codes of 0.68 mV above the codes of the capacitance-only extraction (39 at tt, 46 at ff_cold), so ff_cold would end near code 60 of 63. Before the change (53.9 ohm against about 9 ohm for Qm) it was about 22 mV, or 33 codes, beyond the DAC's top at every corner. These are hand estimates, not simulations.
 
 ## The `core` bench row
 
