@@ -15,9 +15,9 @@ PLAN = [
 
 # group: (length um, net at the outer head, net at the VSS side)
 GROUPS = {
-    "E": (6.19, "ET1", "VSS"),
+    "E": (6.28, "ET1", "VSS"),
     "2": (6.28, "TAP2", "VSS"),
-    "R": (6.25, "EREP", "VSS"),
+    "R": (6.28, "EREP", "VSS"),
     "M": (6.28, "VQM", "VSS"),
     "S1": (6.28, "VSET", "SETMID"),
     "S2": (6.28, "SETMID", "VSS"),
@@ -54,15 +54,22 @@ TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
 RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
-EREP_STRIP = {1: (0.2, 1.2), 2: (3.8, 4.8)}
-ET1_STRIP = (3.8, 4.4)
+# The strips set the wiring of stage 1 and the replica, which is matched to the drop in
+# stage 2's strap and drop (design note "Emitter wiring resistance"): the ET1 strips have
+# one row of cuts at the head and at each crossing, and the replica strips stay at least
+# 1.26 um wide for the current in their Metal1 crossing.
+EREP_STRIP = {1: (-0.6, 0.8), 2: (3.4, 4.8)}
+ET1_STRIP = (3.8, 4.8)
+# the stack from the ET1 bus up to TopMetal1 above each strip
+ET1_STACK = (2.8, 4.8)
+# replica heads of row 0 grown into the lower gap for a second row of cuts
+HEAD_GROWTH = 0.55
+# height of a crossing's via box for one or two rows of cuts
+CROSSING = {1: 0.4, 2: 0.86}
 CENTRE_STRIPS = {"VQM": (0.2, 0.8), "SETMID": (1.2, 1.8), "VSET": (2.2, 2.8)}
 CENTRE_STRAP = (2.4, 4.8)
 DUMMY_STRAP = (0.5, 4.5)
-# Wider Metal1 crossings under the TAP2 bus and head landings, for the cuts that
-# the current limits ask: EREP strips carry 1 mA, ET1 and VQM 0.5 mA.
-EREP_UNDER = 1.75
-ET1_LANDING = (3.6, 4.4)
+# Qm's head landing, for the cuts that its 0.5 mA asks
 VQM_LANDING = (0.0, 0.8)
 
 VSS_BUS_H = 6.0
@@ -166,17 +173,17 @@ class Array:
         cuts(self.cell, "Via1", x1, head[0], x2, head[1])
         cuts(self.cell, "Via2", x1, bus[0], x2, bus[1])
 
-    def strip(self, x1, x2, y1, y2, under=None):
-        """A Metal2 strip that passes under the TAP2 bus on Metal1, there from under[0] to under[1]."""
+    def strip(self, x1, x2, y1, y2, rows, low_bottom=None):
+        """A Metal2 strip that passes under the TAP2 bus on Metal1, rows of cuts each side."""
         tap2 = self.bus_y["TAP2"]
-        low = (self.head_top + 0.22, self.head_top + 0.51)
-        high = (tap2[1] + 0.14, tap2[1] + 0.45)
+        if low_bottom is None:
+            low_bottom = tap2[0] - 0.11 - CROSSING[rows]
+        low = (low_bottom, tap2[0] - 0.11)
+        high = (tap2[1] + 0.14, tap2[1] + 0.14 + CROSSING[rows])
         kit.rect(self.cell, "Metal2", x1, y1, x2, low[1])
-        kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
-        x1, x2 = under or (x1, x2)
         kit.rect(self.cell, "Metal1", x1, low[0], x2, high[1])
+        kit.rect(self.cell, "Metal2", x1, high[0], x2, y2)
         for box in (low, high):
-            kit.rect(self.cell, "Metal2", x1, box[0], x2, box[1])
             cuts(self.cell, "Via1", x1, box[0], x2, box[1])
 
     def draw(self):
@@ -274,6 +281,9 @@ class Array:
         clear = [space, ET1_CLEAR, ET1_CLEAR, space, space, space]
         for i, (x1, x2) in enumerate(zip(edges[0::2], edges[1::2] + [strips[-1]])):
             x1, x2 = x1 + clear[2 * i], x2 - clear[2 * i + 1]
+            # skip the gaps between strips that are too narrow for a stack
+            if x2 - x1 < 1.0:
+                continue
             if mirror:
                 x1, x2 = CELL_W - x2, CELL_W - x1
             stack(self.cell, x1, y1, x2, y2)
@@ -283,6 +293,7 @@ class Array:
         tap2 = self.bus_y["TAP2"]
         for mirror in (False, True):
             # widen the heads of the lower gap and join them across the column gaps
+            widened = []
             for row in (0, 1):
                 columns = [c for c in range(6) if self.group(row, c) == "2"]
                 y1, y2 = self.net_head(row, columns[0])
@@ -293,21 +304,24 @@ class Array:
                 left = body_left(columns[0]) + 0.02
                 right = body_left(columns[-1]) + WIDTH - 0.02
                 self.rect("Metal1", left, min(y1, outer[0]), right, max(y2, outer[1]), mirror)
-                # Double the joined heads on Metal2 over the widened part only, where
-                # no other strip crosses. Over the head it would add fringe to the bodies.
-                self.rect("Metal2", body_left(3) + 0.02, outer[0], right, outer[1], mirror)
-                for column in columns:
-                    if column < 3:
-                        continue
-                    x = body_left(column)
-                    x1, x2 = (x + 0.3, x + WIDTH - 0.3)
-                    if mirror:
-                        x1, x2 = CELL_W - x2, CELL_W - x1
-                    cuts(cell, "Via1", x1, outer[0], x2, outer[1])
-                x1, x2 = body_left(5) + RISER[0], body_left(5) + RISER[1]
+                widened.append(outer)
+
+            # Fill the lower gap of columns 3 to 5, where both rows are stage 2, so the
+            # widened heads become one plane with three rows of cuts. Metal2 stays off the
+            # heads, where it would add fringe to the bodies.
+            plane = (widened[0][0], widened[1][1])
+            self.rect("Metal1", body_left(3) + 0.02, plane[0], body_left(5) + WIDTH - 0.02, plane[1], mirror)
+            self.rect("Metal2", body_left(3) + 0.02, plane[0], body_left(5) + WIDTH - 0.02, plane[1], mirror)
+            for column in (3, 4, 5):
+                x = body_left(column)
+                x1, x2 = (x + 0.3, x + WIDTH - 0.3)
                 if mirror:
                     x1, x2 = CELL_W - x2, CELL_W - x1
-                cuts(cell, "Via2", x1, outer[0], x2, outer[1])
+                cuts(cell, "Via1", x1, plane[0], x2, plane[1])
+            x1, x2 = body_left(5) + RISER[0], body_left(5) + RISER[1]
+            if mirror:
+                x1, x2 = CELL_W - x2, CELL_W - x1
+            cuts(cell, "Via2", x1, plane[0], x2, plane[1])
 
             # riser from the lower gap to the bus
             x = body_left(5)
@@ -336,32 +350,31 @@ class Array:
         et1 = self.bus_y["ET1"]
 
         # replica: a strip from each row 0 head through the row 2 head to the bus
+        # The row 2 head runs on into the Metal1 crossing, so its cuts are those of the crossing.
         for column in (1, 2):
             x = body_left(column)
             x1, x2 = x + EREP_STRIP[column][0], x + EREP_STRIP[column][1]
-            # the crossing widens away from the column's other strip
-            under = (x1, x1 + EREP_UNDER) if column == 1 else (x2 - EREP_UNDER, x2)
             low = self.net_head(0, column)
             high = self.net_head(2, column)
+            # cuts stay over the head's own Metal1
+            c1, c2 = max(x1, x + 0.05), min(x2, x + WIDTH - 0.05)
             if mirror:
                 x1, x2 = CELL_W - x2, CELL_W - x1
-                under = (CELL_W - under[1], CELL_W - under[0])
-            self.strip(x1, x2, low[0], erep[1], under)
-            cuts(cell, "Via1", x1, low[0], x2, low[1])
-            cuts(cell, "Via1", x1, high[0], x2, high[1])
+                c1, c2 = CELL_W - c2, CELL_W - c1
+            grown = (low[0], low[1] + HEAD_GROWTH)
+            kit.rect(cell, "Metal1", c1, grown[0], c2, grown[1])
+            self.strip(x1, x2, low[0], erep[1], 2, high[0])
+            cuts(cell, "Via1", c1, grown[0], c2, grown[1])
             cuts(cell, "Via2", x1, erep[0], x2, erep[1])
 
         # stage 1 tap
         x = body_left(1)
         x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
-        wide = (x + ET1_LANDING[0], x + ET1_LANDING[1])
         head = self.net_head(1, 1)
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-            wide = (CELL_W - wide[1], CELL_W - wide[0])
-        self.strip(x1, x2, head[0], et1[1], wide)
-        kit.rect(cell, "Metal2", wide[0], head[0], wide[1], head[1])
-        cuts(cell, "Via1", wide[0], head[0], wide[1], head[1])
+        self.strip(x1, x2, head[0], et1[1], 1)
+        cuts(cell, "Via1", x1, head[0], x2, head[1])
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
     def draw_centre(self):
