@@ -142,3 +142,78 @@ R14 to R23 came from a review of the first circuit as it landed and of the plan 
      - minor
      - The lumped blocks were tuned again on the extraction, and a 15 ohm resistor behind T2's secondary-tap bypass damps stage 2's common mode (design note "S21 at ss_hot", section "Retune on the extracted core").
      - Rows ``s21`` and ``gain_ripple`` on the extracted core.
+
+Review of the signed-off macro
+------------------------------
+
+The macro as signed off on the extracted core was read again against the SG13G2 Process Specification's current limits, with its benches swept beyond the specification's range and with a supply impedance, and the plan for the drawn passives and the modes was then reviewed on paper. R24 to R35 are the faults shown. The drawn passives (R27, R29, R31 to R33) and the modes with the drawn bias blocks (R30, R34, R35) are not built yet, so their fixes below are plans, and each stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - Stage 2's DC path broke the process specification's current limits (section 2.15, 11 years at 105 C). Each C2 port stack carried 5 mA through one TopVia1 cut (limit 1.4 mA) and four Via4 cuts (1.6 mA), each C2 track 2.5 mA on 0.7 um of Metal3 (1.4 mA) through three Via3 cuts (1.2 mA), and the TAP2 strap 10 mA on 4 um of Metal4 (8 mA). The TAP2 drop had 27 Via3 cuts for 10 mA, with no margin.
+     - serious
+     - Every DC path of the core is sized for the section's limits with at least 20 % margin over the highest stage current that the trim allows. The C2 port stacks have 6 TopVia1 and 18 Via4 cuts, the C2 tracks taper to 1.6 um with 9 Via3 cuts onto their straps, the TAP2 strap is 6.4 um wide and its drop has 45 Via3 cuts. The check below also found single Via2 cuts under the collector stubs, the VSS port on a 1.5 um bus and the resistor array's VSS rail short, and each was widened.
+     - ``layout/current_density.py``, which ``make layout`` runs: each high-current place of the drawn GDS (width across a wire, or cuts in a box) against its current and the section's limit. Its test plants a narrow TAP2 strap, which must fail (design note "Core current density").
+   * - R25
+     - The extraction held capacitance only. From the specification's sheet and via resistances, the TAP2 strap and drop drop about 11 mV at 10 mA, the ET1 stack 6.7 mV at 1 mA and the row via stacks 3 mV, against D = 170 mV. The trim takes out only what the replica's own path shares, so a stage could sit 1 to 3 % off target while every row passed.
+     - serious
+     - Magic's resistance extraction misplaces every npn13G2 terminal, so it cannot serve (``signoff/pending``, ``emitter_wiring_extraction``). Each group's wiring was estimated from the drawn geometry, and the paths were redrawn so that each unit's wiring is the same in every group: 32.6, 31.3 and 33.9 ohm a unit for stage 1, stage 2 and the replica, from 65.2, 41.8 and 53.9 ohm. Every group's emitter resistors are now 340 ohm, and the trim's small offsets moved into the sense pair (design note "Emitter wiring resistance").
+     - Own row ``emitter_balance`` on the ``core`` bench (each stage against the replica's unit current at one VB, within 0.5 % at every corner) with a planted fault of stage 1's old resistor length. On the capacitance-only extraction it sees the resistor match, not the wiring.
+   * - R26
+     - Each lumped winding set its series resistance from Q = 12 at 61 GHz, so it carried its RF loss at DC. T1's emitter half-winding and feed carried 5.17 ohm where a drawn TopMetal2 winding has about 0.3 ohm, and stage 1's emitter resistors were shortened to absorb it. With drawn windings stage 1 would rise by about 1.2 %, and parts beyond 5 % would rise from about 0.4 % to about 2 % (an estimate).
+     - medium
+     - Each lumped half-winding and feed carries the DC resistance of its estimated drawn length on TopMetal2 (0.3 ohm for T1's emitter half with its feed), and the rest of its Q = 12 loss sits in a resistor across an inductor of equal reactance at 61 GHz, which carries no DC. Q at 61 GHz is unchanged, and it rises to 16.6 at 150 GHz. Stage 1's emitter resistors are back at 340 ohm (design note "Lumped windings' DC resistance").
+     - Rows ``stage_current`` and ``stage_current_mismatch``; ``top`` prints each stage's error.
+   * - R27
+     - With the ff_cold deck swept to 300 GHz, abs(Sdd11) was 1.014 at 149.6 GHz and 1.029 at 158.5 GHz (K -9.8, mu -1.01), so a reactive source there, such as a pad or a balun, could make the input oscillate. The lumped windings have no capacitance between turns and no self-resonance, so the figure needs the solved passives.
+     - serious
+     - Planned with the drawn coils: stability is judged to 300 GHz on the fitted passives, and the input is damped where it needs it (for example in the T1 base feed). Not built yet.
+     - Own rows, planned: differential K above 1 and common-mode mu above 1 from 110 to 300 GHz at every corner. Listed in ``signoff/pending``.
+   * - R28
+     - The RF supplies had no local decoupling. With 0.5 nH and 0.3 ohm on VCC1 and VCC2 at ff_cold, differential K was unchanged, but common-mode mu fell from 1.31 to 1.07 at 47 GHz and abs(Scc22) rose from 0.77 to 0.93, because T2's primary tap and the output coil's tap reach their pins through the chip's grid.
+     - medium
+     - 2.4 pF of MIM decoupling in series with 11 ohm from VCC1 and from VCC2 to VSS, on the supply side of T2's primary-tap and the output coil's tap resistors, so those resistors still damp the common mode. With the supply network common-mode mu is at least 1.28 at ff_cold (design note "RF supply decoupling").
+     - The ``sparam``, ``noise`` and ``top`` testbenches feed every supply pin through 0.5 nH and 0.3 ohm, so rows ``stability_k``, ``stability_delta`` and ``stability_cm`` and every RF row see the supply network.
+   * - R29
+     - Every RF figure rests on assumed passives: T1's coupling of 0.796, T2's 0.446, Q = 12 and the feed inductances are estimates, and the drawn transformers checked against the lumped models are the last part of the specification not built.
+     - serious
+     - Planned: ``layout/coils.py`` draws T1, T2 and the output coil, EMerge solves them over the process specification's stack, a committed generator fits the lumped blocks to the solves, and the circuit is tuned again on the fitted blocks. Not built yet.
+     - A CI test of each lumped block against its solve, and every binding row on the fitted blocks. Listed in ``signoff/pending`` as ``transformer_layout``.
+   * - R30
+     - With VCC1 and VCC2 arriving 3 us after VDD, the RF units' base-collector junctions load VB to 0.757 V while the first four bits are decided, the search ends on code 60, and both stages sit 8 % high once the supplies arrive. Nothing holds the search or reports the fault.
+     - medium
+     - Planned with the start-up modes: a supply-good detector on VDD, VCC1 and VCC2 holds the search and starts it again when a supply drops out. Not built yet.
+     - A start-up row, planned: RF supplies 3 us late against VDD, trim error within 5 % at every corner. Listed in ``signoff/pending``.
+   * - R31
+     - The feed inductance of each lumped block also counts the route inside the core (about 30 of T1's 55 pH, and the C1 route across the array in T2's 45 pH primary feed), which a solve of the drawn coil cannot see. A lumped block fitted with them would sit 13 to over 20 % off its solve, and one that dropped them would detune C1 about as much as the 3 fF that broke the ripple in R14.
+     - serious
+     - Planned with the drawn coils: the routes inside the core become their own elements in ``ditvlna_rf``, estimated from the drawn core's route lengths, and only the solved part is fitted and compared. Not built yet.
+     - The comparison test on the solved part alone, and rows ``s21``, ``gain_ripple`` and ``s21_band``.
+   * - R32
+     - A test of 10 % on each winding lets T1's coupling run from 0.716 to 0.876, which moves the leakage inductance by a factor of two, and a test on impedance magnitude cannot see loss: a resistor across each half-winding sized for Q = 12 at 61 GHz gives Q = 4.9 at 150 GHz where a series resistor gives 29.5, while abs(Z) differs by 2 %.
+     - serious
+     - Planned: inductances within 3 %, each coupling within 0.02, Q at 61 GHz within 10 %, and the real and imaginary parts of each port impedance each within 10 % from 1 to 300 GHz (S-parameters above 0.8 of the first self-resonance). The RF loss follows frequency in elements that carry no DC. Not built yet.
+     - The comparison test in CI against the committed solve figures.
+   * - R33
+     - Metal walls 150 um from a 100 um coil over 750 um of silicon make a box with modes near 120 and 155 GHz, each with a Q near 50 in the lossy silicon, which the solve would show as false resonances where stability is judged.
+     - serious
+     - Planned: absorbing boundaries on the sides and top, checked by moving them. Not built yet.
+     - ``make em`` records the check for each block.
+   * - R34
+     - The IREF node carries about 65 pF of mirror gates, which 50 uA charges in about 0.85 us, but the MSB decision comes 0.35 to 0.45 us after a release from power-down or from a supply-good detector. At ff_cold a wrong MSB caps the code at 31, about 6 % low.
+     - serious
+     - Planned with the power-down mode: the search is held for a fixed count of clock cycles after the supplies become good and after PD falls, long enough at the slowest corner. Not built yet.
+     - A power-down row, planned: trim within 5 % after PD falls, at every corner. Listed in ``signoff/pending``.
+   * - R35
+     - Extracting the bias blocks finger by finger would add about 789 MOS devices, and 567 split fingers once pushed one ``top`` run past 10 minutes. The modes add about twelve whole-circuit runs, which would take CI past 30 minutes on 8 cores.
+     - serious
+     - Planned with the drawn bias blocks: wide fingers so the whole extraction stays near 300 MOS devices, one ``top`` timed on a finger-split netlist before drawing, and the start-up and power-down cases in a short testbench that ends at DONE. ``make em`` runs two solves side by side. Not built yet.
+     - ``.ci/run`` prints each bench's longest run and its wall time.
