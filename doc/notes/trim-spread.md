@@ -110,4 +110,13 @@ Both runs below are `signoff sim signoff/ditvlna.toml top --corner tt` on the ex
 | build/runs/top_c_before | 6.19 um | 6.25 um | 6.28 um | 39 | 1.00269 mA (+0.27 %) | 10.0046 mA (+0.05 %) |
 | build/runs/top_c_after | 6.28 um | 6.28 um | 6.305 um | 39 | 0.99171 mA (-0.83 %) | 10.0047 mA (+0.05 %) |
 
-Stage 2 did not move, so the sense pair's ratio takes out what the short replica resistors took out. Stage 1 fell by 1.10 %, which the drawn T1 (0.3 ohm a half) will give back. The mismatch spread was not run again.
+Stage 2 did not move, so the sense pair's ratio takes out what the short replica resistors took out. Stage 1 fell by 1.10 %, which the lumped T1 with the drawn winding's DC resistance gives back (design note "Lumped windings' DC resistance"). With both changes and the benches' supply network in place, `signoff sim signoff/ditvlna.toml top --corner CORNER --samples 0` on the extracted core (capacitance only) gives these figures (build/runs/main_top_CORNER), against the signed-off figures of the same testbench before any of the changes.
+
+| Corner | Code before | Code after | Stage 1 before | Stage 1 after | Stage 2 before | Stage 2 after |
+|---|---|---|---|---|---|---|
+| tt | 39 | 39 | +0.27 % | +0.30 % | +0.05 % | +0.03 % |
+| ss_hot | 38 | 38 | +0.35 % | +0.30 % | -0.54 % | -0.56 % |
+| ss_cold | 35 | 35 | +0.29 % | +0.18 % | -0.14 % | -0.19 % |
+| ff_cold | 46 | 47 | -0.06 % | +0.51 % | +0.06 % | +0.42 % |
+
+The mismatch spread was not run again.
