@@ -232,34 +232,47 @@ class Drawing:
                       round(max(x1, x2) * self.um), round(max(y1, y2) * self.um))
 
 
+def line_widths(drawing, net, layers, line):
+    """Width of the net's metal along a horizontal or vertical line, per layer (um)."""
+    x1, y1, x2, y2 = line
+    if x1 != x2 and y1 != y2:
+        raise CheckError("%s: a line must be horizontal or vertical" % net)
+    edge = db.Edges([db.Edge(round(x1 * drawing.um), round(y1 * drawing.um),
+                             round(x2 * drawing.um), round(y2 * drawing.um))])
+    widths = {}
+    for layer in layers:
+        pieces = [piece.length() / drawing.um for piece in (edge & drawing.shapes(net, layer)).merged().each()]
+        if pieces:
+            widths[layer] = pieces
+    return widths
+
+
+def count_cuts(drawing, net, layer, box):
+    """Cuts of the net on one via layer whose centres lie in the box."""
+    box = drawing.dbox(box)
+    return sum(1 for cut in drawing.shapes(net, layer).each() if box.contains(cut.bbox().center()))
+
+
 def wire_capacity(drawing, place):
     """Sum of width times limit over the pieces of the net's metal along the line."""
-    x1, y1, x2, y2 = place.box
-    if x1 != x2 and y1 != y2:
-        raise CheckError("%s %s: a line must be horizontal or vertical" % (place.net, place.name))
-    line = db.Edges([db.Edge(round(x1 * drawing.um), round(y1 * drawing.um),
-                             round(x2 * drawing.um), round(y2 * drawing.um))])
+    widths = line_widths(drawing, place.net, place.layers, place.box)
+    if not widths:
+        raise CheckError("%s %s: no metal of the net on %s across the line"
+                         % (place.net, place.name, "+".join(place.layers)))
     capacity = 0.0
-    found = False
-    for layer in place.layers:
-        for piece in (line & drawing.shapes(place.net, layer)).merged().each():
-            width = piece.length() / drawing.um
-            found = True
+    for layer, pieces in widths.items():
+        for width in pieces:
             limit = WIRE_LIMIT[layer]
             if layer in NARROW_METALS and width < NARROW_WIDTH:
                 limit = NARROW_LIMIT
             capacity += width * limit
-    if not found:
-        raise CheckError("%s %s: no metal of the net on %s across the line"
-                         % (place.net, place.name, "+".join(place.layers)))
     return capacity
 
 
 def cut_capacity(drawing, place):
     """Cuts of the net whose centres lie in the box, times the limit a cut."""
     (layer,) = place.layers
-    box = drawing.dbox(place.box)
-    count = sum(1 for cut in drawing.shapes(place.net, layer).each() if box.contains(cut.bbox().center()))
+    count = count_cuts(drawing, place.net, layer, place.box)
     if count == 0:
         raise CheckError("%s %s: no %s cut of the net in the box" % (place.net, place.name, layer))
     return count * CUT_LIMIT[layer], count
