@@ -19,6 +19,8 @@ ET1_HALF = 2.5
 ET1_NECK = 0.82
 ET1_NECK_REACH = 2.6
 TOPVIA1 = 0.42
+# replica drops reach below the EREP bus for their Via3 (design note "Emitter wiring resistance")
+EREP_LANDING = 1.0
 
 
 def moved(pad, dx, dy):
@@ -96,7 +98,11 @@ class Core:
             _, x1, _, x2, y_top = pad
             bus = self.res["EREP"][0]
             self.widen(bus, x2 if x2 > 0 else x1)
-            self.drop(x1, x2, y_top, bus)
+            # land the drop below the bus as well, for twice the Via3 cuts
+            landing = bus[2] - EREP_LANDING
+            rect(self.top, "Metal3", x1, landing, x2, bus[4])
+            rect(self.top, "Metal4", x1, landing, x2, y_top)
+            cuts(self.top, "Via3", x1, landing, x2, bus[4])
 
         # Qm emitter: its resistor, then on to the south edge as a port
         self.strap_through("VQM", self.res["VQM"][0])

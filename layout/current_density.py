@@ -147,6 +147,10 @@ PLACES = [Place(*row) for row in [
     ("EREP", "column 1 strip onto bus", "cuts", "Via2", (-32.3, 115.3, -30.3, 116.85), 1.0),
 
     # Qm, 0.5 mA
+    ("VQM", "emitter Via2", "cuts", "Via2", (-10.85, 161.0, -9.25, 162.25), 0.5),
+    ("VQM", "run", "wire", "Metal3", (-30.0, 160.5, -30.0, 162.0), 0.5),
+    ("VQM", "run onto strap", "cuts", "Via3", (-51.9, 160.95, -50.9, 161.7), 0.5),
+    ("VQM", "strap", "wire", "Metal4", (-52.2, 140.0, -50.6, 140.0), 0.5),
     ("VQM", "head Via1", "cuts", "Via1", (-2.5, 93.9, -1.7, 94.35), 0.5),
     ("VQM", "riser onto bus", "cuts", "Via2", (-2.5, 117.4, -1.7, 118.05), 0.5),
     ("VQM", "drop onto bus", "cuts", "Via3", (-51.9, 117.4, -50.9, 118.05), 0.5),

@@ -60,6 +60,12 @@ DC_KINDS = ("Q2P", "Q2N", "QR", "QM", "Q1P", "Q1N")
 LANDING = 0.2
 TAP2_HALF = 3.2
 C1_CLEAR = 9.0
+# Qm's emitter wiring up to the VQM bus, where the regulator senses, matches a replica unit's
+# wiring (design note "Emitter wiring resistance"): a narrow run and strap and two Via2 cuts,
+# each sized for its 0.5 mA
+QM_RUN = 0.34
+QM_STRAP = 0.34
+QM_LANDING = 1.0
 
 
 def column_x(c):
@@ -288,12 +294,17 @@ class Array:
                 continue
             net = NETS[k][2]
             x, y = column_x(c), r * ROW_PITCH
-            cuts(self.cell, "Via2", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
+            if k == "QM":
+                cuts(self.cell, "Via2", x - 0.4, y - 0.6, x + 0.4, y - 0.2)
+            else:
+                cuts(self.cell, "Via2", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
             side = -1 if c < 0 else 1
             inner, outer = strap_x(side, net)
             # the run keeps to the half of the row away from the collector channel, where the
             # widened C2 tracks run
             low, high = (y, y + 0.6) if flipped(r) else (y - 0.6, y)
+            if k == "QM":
+                low, high = (high - QM_RUN, high) if flipped(r) else (low, low + QM_RUN)
             box(self.cell, "Metal3", x - 0.8, y - 0.6, x + 0.8, y + 0.6)
             box(self.cell, "Metal3", x + 0.8 * -side, low, outer, high)
             cuts(self.cell, "Via3", inner, low, outer, high)
@@ -328,7 +339,14 @@ class Array:
         for (side, net), (low, high) in self.spans.items():
             inner, outer = strap_x(side, net)
             bottom = low if net in ("B2P", "B2N", "C2P", "C2N") else -HALF_HEIGHT
-            box(self.cell, "Metal4", inner, bottom, outer, high)
+            if net == "VQM":
+                # full width only at the pad and under the run's Via3
+                middle = (inner + outer) / 2
+                box(self.cell, "Metal4", inner, bottom, outer, bottom + 2.0)
+                box(self.cell, "Metal4", middle - QM_STRAP / 2, bottom, middle + QM_STRAP / 2, high)
+                box(self.cell, "Metal4", inner, high - QM_LANDING, outer, high)
+            else:
+                box(self.cell, "Metal4", inner, bottom, outer, high)
             if bottom == -HALF_HEIGHT:
                 self.pads.setdefault(net, []).append(("Metal4", min(inner, outer), bottom, max(inner, outer), bottom + 2.0))
         # left and right bias straps joined on Metal5 below the guard
