@@ -95,9 +95,10 @@ spectrum: model-runs
 
 # Drawn core
 
-# The current density check runs on every call, so an old GDS cannot pass unchecked.
+# The current density and emitter wiring checks run on every call, so an old GDS cannot pass unchecked.
 layout: build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/current_density.py build/layout/core.gds
+	$(LAYOUT_PYTHON) layout/emitter_paths.py build/layout/core.gds
 
 build/layout/core.gds: $(wildcard layout/*.py)
 	mkdir -p build/layout
