@@ -19,6 +19,11 @@ ET1_HALF = 2.5
 ET1_NECK = 0.82
 ET1_NECK_REACH = 2.6
 TOPVIA1 = 0.42
+# ET1 stacks beside the TAP2 drop, and the loop in each narrow run out to a strip
+ET1_TAP = (4.5, 7.5)
+ET1_LOOP_X = -16.0
+ET1_LOOP_WIDTH = 0.9
+ET1_LOOP_HEIGHT = 2.3
 # replica drops reach below the EREP bus for their Via3 (design note "Emitter wiring resistance")
 EREP_LANDING = 1.0
 
@@ -107,14 +112,25 @@ class Core:
         # Qm emitter: its resistor, then on to the south edge as a port
         self.strap_through("VQM", self.res["VQM"][0])
 
-        # stage 1 emitter tap: a stack over each strip, a bar between them, then up the
-        # symmetry line to the north edge, facing T1
+        # stage 1 emitter tap: a stack each side of the TAP2 drop, a bar between them, then up
+        # the symmetry line to the north edge, facing T1
         _, _, y1, _, _ = self.res["ET1"][0]
         y2 = self.bottom_hbt - GAP_RES / 2
-        strip = [self.res_x + resistors.body_left(1) + offset for offset in resistors.ET1_STACK]
-        for x1, x2 in (strip, [-strip[1], -strip[0]]):
+        for x1, x2 in ((-ET1_TAP[1], -ET1_TAP[0]), ET1_TAP):
             self.stack_to_top_metal1(x1, y1, x2, y2)
-        rect(self.top, "TopMetal1", strip[0], y1, -strip[0], y2)
+        rect(self.top, "TopMetal1", -ET1_TAP[1], y1, ET1_TAP[1], y2)
+
+        # narrow runs from each tap out to its strip, with a loop for the length they need
+        strip = self.res_x + resistors.body_left(1) + sum(resistors.ET1_STRIP) / 2
+        y = y1 + resistors.ET1_RUN / 2
+        loop = y + ET1_LOOP_HEIGHT
+        points = [(-ET1_TAP[0], y), (ET1_LOOP_X, y), (ET1_LOOP_X, loop),
+                  (ET1_LOOP_X - ET1_LOOP_WIDTH, loop), (ET1_LOOP_X - ET1_LOOP_WIDTH, y), (strip, y)]
+        for side in (-1, 1):
+            for (xa, ya), (xb, yb) in zip(points, points[1:]):
+                half = resistors.ET1_RUN / 2
+                xa, xb = sorted((-side * xa, -side * xb))
+                rect(self.top, "Metal3", xa - half, min(ya, yb) - half, xb + half, max(ya, yb) + half)
 
         # the route narrows only where it passes the Q1 emitter stacks
         neck = (self.hbt_y - ET1_NECK_REACH, self.hbt_y + ET1_NECK_REACH)

@@ -54,14 +54,17 @@ TOP_EXTRA = 0.35
 # stage 2 riser of each half, offsets in column 5 (mirrored in column 7)
 RISER = (1.0, 4.5)
 # strips inside a column, offsets from the body's left edge
-# The strips set the wiring of stage 1 and the replica, which is matched to the drop in
-# stage 2's strap and drop (design note "Emitter wiring resistance"): the ET1 strips have
-# one row of cuts at the head and at each crossing, and the replica strips stay at least
-# 1.26 um wide for the current in their Metal1 crossing.
+# The strips set the wiring of stage 1 and the replica, which is matched to stage 2's
+# (design note "Emitter wiring resistance"). The replica strips stay at least 1.26 um wide
+# for the current in their Metal1 crossing. The ET1 strips land on two rows of cuts at the
+# head and at each crossing and carry their wiring in a narrow Metal2 run between, so stage 1
+# keeps the replica's mix of cuts and metal over the spread of the cut resistance. The lower
+# crossing box stays 0.24 um clear of the replica's row 2 head (M1.e).
 EREP_STRIP = {1: (-0.6, 0.8), 2: (3.4, 4.8)}
-ET1_STRIP = (3.8, 4.8)
-# the stack from the ET1 bus up to TopMetal1 above each strip
-ET1_STACK = (2.8, 4.8)
+ET1_STRIP = (3.4, 4.8)
+ET1_RUN = 0.34
+ET1_HEAD_GROWTH = 0.5
+ET1_CROSSING = 0.8
 # replica heads of row 0 grown into the lower gap for a second row of cuts
 HEAD_GROWTH = 0.55
 # height of a crossing's via box for one or two rows of cuts
@@ -214,8 +217,10 @@ class Array:
                 y += space
             self.bus_y[net] = (snap(y), snap(y + height))
             y += height
-        for y1, y2 in self.bus_y.values():
-            kit.rect(self.cell, "Metal3", 0, y1, CELL_W, y2)
+        # ET1 has no bus here: the core joins each strip's landing to its own tap
+        for net, (y1, y2) in self.bus_y.items():
+            if net != "ET1":
+                kit.rect(self.cell, "Metal3", 0, y1, CELL_W, y2)
 
     def draw_vss(self):
         cell = self.cell
@@ -367,14 +372,28 @@ class Array:
             cuts(cell, "Via1", c1, grown[0], c2, grown[1])
             cuts(cell, "Via2", x1, erep[0], x2, erep[1])
 
-        # stage 1 tap
+        # stage 1 tap: landings with two rows of cuts, joined by a narrow Metal2 run
         x = body_left(1)
         x1, x2 = x + ET1_STRIP[0], x + ET1_STRIP[1]
+        middle = (x1 + x2) / 2
         head = self.net_head(1, 1)
+        grown = (head[0] - ET1_HEAD_GROWTH, head[1])
+        tap2 = self.bus_y["TAP2"]
+        low = (tap2[0] - 0.11 - ET1_CROSSING, tap2[0] - 0.11)
+        high = (tap2[1] + 0.14, tap2[1] + 0.14 + CROSSING[2])
+        run = (middle - ET1_RUN / 2, middle + ET1_RUN / 2)
         if mirror:
             x1, x2 = CELL_W - x2, CELL_W - x1
-        self.strip(x1, x2, head[0], et1[1], 1)
-        cuts(cell, "Via1", x1, head[0], x2, head[1])
+            run = (CELL_W - run[1], CELL_W - run[0])
+        kit.rect(cell, "Metal1", x1, grown[0], x2, grown[1])
+        kit.rect(cell, "Metal1", x1, low[0], x2, high[1])
+        for y1, y2 in (grown, low, high, et1):
+            kit.rect(cell, "Metal2", x1, y1, x2, y2)
+        kit.rect(cell, "Metal2", run[0], grown[1], run[1], low[0])
+        kit.rect(cell, "Metal2", run[0], high[1], run[1], et1[0])
+        kit.rect(cell, "Metal3", x1, et1[0], x2, et1[1])
+        for y1, y2 in (grown, low, high):
+            cuts(cell, "Via1", x1, y1, x2, y2)
         cuts(cell, "Via2", x1, et1[0], x2, et1[1])
 
     def draw_centre(self):

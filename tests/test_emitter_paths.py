@@ -58,7 +58,7 @@ def test_narrow_et1_strips_fail(tmp_path):
     print(out.getvalue())
     assert len(misses) == 1 and misses[0].startswith("stage 1")
     _, errors, _ = ep.figures(ep.GROUPS, 1, 1)
-    assert -5.0 < errors["stage 1"] < -3.0
+    assert -4.0 < errors["stage 1"] < -2.0
     assert ep.main(["emitter_paths.py", gds]) == 1
 
 

@@ -23,4 +23,4 @@ Every file here except this one is written by `tests/make_cases.py`. Run it from
 
 `current_density_narrow_tap2.patch` is written by hand. It is a deliberate test bug for the current density check (`tests/test_current_density.py`): the test applies it to a copy of `layout/` in a temporary folder, draws the core there, and the check must report the TAP2 strap and drop as short.
 
-`emitter_paths_narrow_et1_strips.patch` is written by hand. It is a deliberate test bug for the emitter wiring check (`tests/test_emitter_paths.py`): the test draws the core from a patched copy of `layout/` in a temporary folder, and the check must report stage 1 about 4 % low against the replica.
+`emitter_paths_narrow_et1_strips.patch` is written by hand. It is a deliberate test bug for the emitter wiring check (`tests/test_emitter_paths.py`): the test draws the core from a patched copy of `layout/` in a temporary folder, and the check must report stage 1 about 3 % low against the replica.
