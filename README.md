@@ -82,9 +82,11 @@ The core is 104.0 x 199.6 um, drawn by `layout/core.py` with klayout.db from the
 
 The HBT array holds 47 active units and 43 dummies in 9 rows of 10 sites. With the array's centre as the origin, the centroids of Q2's P units, Q2's N units, the replica's eight units and the Q1 pair all fall on the origin, the two groups of neutralisation units sit 1.7 um to either side, and Qm sits 10 um west in the centre row. Q2's P and N units alternate along each row on a shared emitter plane. In the resistor array, stage 1's, stage 2's, the replica's, Qm's and Rset's resistors have one common centroid, 64 um south of the HBT array's centre on the same line.
 
-The `core` bench measures stage 2's differential reverse isolation at 61 GHz on the core alone: -40.3, -39.1, -39.4 and -41.6 dB at tt, ss_hot, ss_cold and ff_cold on the extraction (row `q2_isolation`, at most -33 dB). It also reads the differential capacitance at the stage 2 ports, 70.8 fF at B2 and 59.8 fF at C2 at tt against 54.7 and 43.0 fF on the schematic with its old estimated wire loads. Row `emitter_balance` compares each stage's current with the replica's unit current times its units at one VB: within 0.08 % at every corner, at most 0.5 %. The capacitance-only extraction gives the wires no resistance, so each group's emitter wiring was balanced on an estimate instead (design note "Emitter wiring resistance"). A planted layout fault (`tests/faults/layout_neutralisation_row.patch`) draws the outer rows of neutralisation units to their own side's base, and that row catches it at -18.5 dB. The floor plan, the extraction against each estimate and the faults met while drawing are in the design note "Core layout".
+The `core` bench measures stage 2's differential reverse isolation at 61 GHz on the core alone: -40.3, -39.1, -39.4 and -41.6 dB at tt, ss_hot, ss_cold and ff_cold on the extraction (row `q2_isolation`, at most -33 dB). It also reads the differential capacitance at the stage 2 ports, 70.8 fF at B2 and 59.8 fF at C2 at tt against 54.7 and 43.0 fF on the schematic with its old estimated wire loads. Row `emitter_balance` compares each stage's current with the replica's unit current times its units at one VB: within 0.08 % at every corner, at most 0.5 %. The capacitance-only extraction gives the wires no resistance, so each group's emitter wiring is balanced on the drawn geometry instead (design note "Emitter wiring resistance"). A planted layout fault (`tests/faults/layout_neutralisation_row.patch`) draws the outer rows of neutralisation units to their own side's base, and that row catches it at -18.5 dB. The floor plan, the extraction against each estimate and the faults met while drawing are in the design note "Core layout".
 
 The sign-off does not check current density. `layout/current_density.py` does, and `make layout` fails on any shortfall. It reads the drawn GDS with klayout.db and holds the width and cut count at each place of every DC path of 1 mA or more (and one single-unit landing of each kind, which one cut would fail) against the DC limits of the SG13G2 Process Specification, section 2.15, at the target current plus the trim's 5 % and with a margin of 20 %. The places, their currents and the limits are the tables `PLACES`, `WIRE_LIMIT` and `CUT_LIMIT` in that file, and the design note "Core current density" gives the figures and what the repair cost in capacitance at B2 and C2.
+
+Beside it, `layout/emitter_paths.py` stands in for the resistance extraction that the HBT array defeats: it reads each group's emitter path from the drawn GDS as wires and cuts, at the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14, and `make layout` fails when a stage lies more than 0.5 % from the replica at a fixed VB or Qm's path moves the trim by more than 4 codes (design note "Emitter wiring resistance").
 
 ### Device and run time
 

@@ -111,11 +111,10 @@ The check on the final drawing (`python3 layout/current_density.py build/layout/
 | EREP | straps | 2.10 | 2.60 | 24 % |
 | EREP | bus ends | 2.10 | 3.00 | 43 % |
 | EREP | crossing Via1 (4) | 1.05 | 1.60 | 52 % |
-| ET1 | tap TopVia1 (1) | 1.05 | 1.40 | 33 % |
-| ET1 | tap Via3, Via4 (4) | 1.05 | 1.60 | 52 % |
+| ET1, VQM | 0.34 um runs and Qm's strap | 0.53 | 0.68 | 30 % |
 | C1, E1, ET1, VQM | single-unit landings (2 cuts) | 0.53 | 0.80 | 52 % |
 | VSS | rail, each half by its dummy column | 5.25 | 6.60 | 26 % |
 | VSS | dummy strap | 5.25 | 8.00 | 52 % |
 | VSS | resistor bus, drop, port | 16.54 | 24.00 | 45 % |
 
-All 101 places hold the margin. The full list, with the places of more margin left out above, is printed by the check.
+All 110 places hold the margin on the drawing of the emitter wiring repair (design note "Emitter wiring resistance"), which added the narrow ET1 and Qm runs. The full list, with the places of more margin left out above, is printed by the check.
