@@ -68,7 +68,7 @@ The capacitance-only extraction (`signoff sim signoff/core.toml core --corner tt
 
 The regulator holds the VQM bus at VSET where Qm's strap lands on it at the west end, and Qm's current runs on along the bus and up the riser to its resistor. With Qm's wiring Re up to that point and Rb beyond it, the replica's Rw a unit and S = 1/420 per ohm, Qm's current at the trimmed VB is I (1 + S (Rw - Re - Rb)), and VSET = I_Qm (340 + Rb). On the capacitance-only extraction VSET is I times 340, so the trim ends I (Rb + (340 + Rb) S (Rw - Re - Rb)) higher on silicon, at 0.68 mV a code. Equal wiring over Qm's whole path does not cancel this, because Rb stays in VSET. It cancels when Qm's wiring up to the bus exceeds the replica's by about 0.17 Rb.
 
-Rb is 19.7 ohm by the check (49 um of the 0.6 um VQM bus, the 0.6 um Metal2 riser and two cuts at each end of it). Before this change Re was 20.7 ohm, and the trim would end 10.7 codes higher (7.3 mV). The hand figure of 15 ohm and 14 codes counted only the run, its Via3 and the strap, and took Qm's current as equal to the replica's. Qm's run and strap are now 0.34 um wide (1.0 um at the strap's foot and under the run's Via3), and its emitter lands on two Via2 cuts in place of twelve. Re is 34.8 ohm against the replica's 32.3, and the trim ends 0.5 codes higher, 0.3 to 0.4 codes at the other corners of the table above. These are figures of the check on the drawn geometry, not simulations. The simulated codes (39 at tt) do not move, because the capacitance-only extraction sees no wiring.
+Rb is 19.7 ohm by the check (49 um of the 0.6 um VQM bus, the 0.6 um Metal2 riser and two cuts at each end of it). Before this change Re was 20.7 ohm, and the trim would end 10.7 codes higher (7.3 mV). The hand figure of 15 ohm and 14 codes counted only the run, its Via3 and the strap, and took Qm's current as equal to the replica's. Qm's run and strap are now 0.34 um wide (1.0 um at the strap's foot and under the run's Via3), and its emitter lands on two Via2 cuts in place of twelve. Re is 34.8 ohm against the replica's 32.3, and the trim ends 0.5 codes higher, 0.3 to 0.4 codes at the other corners of the table above. These are figures of the check on the drawn geometry, not simulations. The simulated codes (39 at tt) do not move, because the capacitance-only extraction sees no wiring. VQM is 4.3 fF lighter on that extraction, and `signoff sim signoff/ditvlna.toml dac --corner tt` (build/runs/dac_wiring) still gives 80.3 degrees of phase margin in the VB loop, 134 ns of settling and Qm's emitter 0.67 mV from VSET, the figures of the README's results.
 
 ## The `core` bench row
 
