@@ -114,11 +114,15 @@ PLACES = [Place(*row) for row in [
     ("ET1", "crossing Via1, west", "cuts", "Via1", (-30.2, 109.95, -26.7, 110.85), 0.5),
     ("ET1", "crossing Via1, east", "cuts", "Via1", (26.7, 112.2, 30.2, 113.05), 0.5),
     ("ET1", "strip onto bus, west", "cuts", "Via2", (-30.2, 118.55, -26.7, 119.7), 0.5),
-    ("ET1", "tap Via3, west", "cuts", "Via3", (-30.2, 118.55, -26.7, 121.7), 0.5),
-    ("ET1", "tap Via4, west", "cuts", "Via4", (-30.2, 118.55, -26.7, 121.7), 0.5),
-    ("ET1", "tap TopVia1, west", "cuts", "TopVia1", (-30.2, 118.55, -26.7, 121.7), 0.5),
-    ("ET1", "tap TopVia1, east", "cuts", "TopVia1", (26.7, 118.55, 30.2, 121.7), 0.5),
-    ("ET1", "bar", "wire", "TopMetal1", (-15.0, 118.0, -15.0, 122.0), 0.5),
+    ("ET1", "strip run, west", "wire", "Metal2", (-28.5, 100.0, -26.0, 100.0), 0.5),
+    ("ET1", "strip run above crossing, east", "wire", "Metal2", (26.0, 116.0, 28.5, 116.0), 0.5),
+    ("ET1", "run, west", "wire", "Metal3", (-12.0, 118.0, -12.0, 120.0), 0.5),
+    ("ET1", "run loop, east", "wire", "Metal3", (16.6, 120.0, 17.3, 120.0), 0.5),
+    ("ET1", "tap Via3, west", "cuts", "Via3", (-7.6, 118.55, -4.4, 121.7), 0.5),
+    ("ET1", "tap Via4, west", "cuts", "Via4", (-7.6, 118.55, -4.4, 121.7), 0.5),
+    ("ET1", "tap TopVia1, west", "cuts", "TopVia1", (-7.6, 118.55, -4.4, 121.7), 0.5),
+    ("ET1", "tap TopVia1, east", "cuts", "TopVia1", (4.4, 118.55, 7.6, 121.7), 0.5),
+    ("ET1", "bar", "wire", "TopMetal1", (-3.5, 118.0, -3.5, 122.0), 0.5),
     ("ET1", "route", "wire", "TopMetal1", (-5.0, 140.0, 5.0, 140.0), 1.0),
 
     # replica, 4 mA: collectors to SREP, emitters to EREP
@@ -147,6 +151,10 @@ PLACES = [Place(*row) for row in [
     ("EREP", "column 1 strip onto bus", "cuts", "Via2", (-32.3, 115.3, -30.3, 116.85), 1.0),
 
     # Qm, 0.5 mA
+    ("VQM", "emitter Via2", "cuts", "Via2", (-10.85, 161.0, -9.25, 162.25), 0.5),
+    ("VQM", "run", "wire", "Metal3", (-30.0, 160.5, -30.0, 162.0), 0.5),
+    ("VQM", "run onto strap", "cuts", "Via3", (-51.9, 160.95, -50.9, 161.7), 0.5),
+    ("VQM", "strap", "wire", "Metal4", (-52.2, 140.0, -50.6, 140.0), 0.5),
     ("VQM", "head Via1", "cuts", "Via1", (-2.5, 93.9, -1.7, 94.35), 0.5),
     ("VQM", "riser onto bus", "cuts", "Via2", (-2.5, 117.4, -1.7, 118.05), 0.5),
     ("VQM", "drop onto bus", "cuts", "Via3", (-51.9, 117.4, -50.9, 118.05), 0.5),
@@ -232,34 +240,47 @@ class Drawing:
                       round(max(x1, x2) * self.um), round(max(y1, y2) * self.um))
 
 
+def line_widths(drawing, net, layers, line):
+    """Width of the net's metal along a horizontal or vertical line, per layer (um)."""
+    x1, y1, x2, y2 = line
+    if x1 != x2 and y1 != y2:
+        raise CheckError("%s: a line must be horizontal or vertical" % net)
+    edge = db.Edges([db.Edge(round(x1 * drawing.um), round(y1 * drawing.um),
+                             round(x2 * drawing.um), round(y2 * drawing.um))])
+    widths = {}
+    for layer in layers:
+        pieces = [piece.length() / drawing.um for piece in (edge & drawing.shapes(net, layer)).merged().each()]
+        if pieces:
+            widths[layer] = pieces
+    return widths
+
+
+def count_cuts(drawing, net, layer, box):
+    """Cuts of the net on one via layer whose centres lie in the box."""
+    box = drawing.dbox(box)
+    return sum(1 for cut in drawing.shapes(net, layer).each() if box.contains(cut.bbox().center()))
+
+
 def wire_capacity(drawing, place):
     """Sum of width times limit over the pieces of the net's metal along the line."""
-    x1, y1, x2, y2 = place.box
-    if x1 != x2 and y1 != y2:
-        raise CheckError("%s %s: a line must be horizontal or vertical" % (place.net, place.name))
-    line = db.Edges([db.Edge(round(x1 * drawing.um), round(y1 * drawing.um),
-                             round(x2 * drawing.um), round(y2 * drawing.um))])
+    widths = line_widths(drawing, place.net, place.layers, place.box)
+    if not widths:
+        raise CheckError("%s %s: no metal of the net on %s across the line"
+                         % (place.net, place.name, "+".join(place.layers)))
     capacity = 0.0
-    found = False
-    for layer in place.layers:
-        for piece in (line & drawing.shapes(place.net, layer)).merged().each():
-            width = piece.length() / drawing.um
-            found = True
+    for layer, pieces in widths.items():
+        for width in pieces:
             limit = WIRE_LIMIT[layer]
             if layer in NARROW_METALS and width < NARROW_WIDTH:
                 limit = NARROW_LIMIT
             capacity += width * limit
-    if not found:
-        raise CheckError("%s %s: no metal of the net on %s across the line"
-                         % (place.net, place.name, "+".join(place.layers)))
     return capacity
 
 
 def cut_capacity(drawing, place):
     """Cuts of the net whose centres lie in the box, times the limit a cut."""
     (layer,) = place.layers
-    box = drawing.dbox(place.box)
-    count = sum(1 for cut in drawing.shapes(place.net, layer).each() if box.contains(cut.bbox().center()))
+    count = count_cuts(drawing, place.net, layer, place.box)
     if count == 0:
         raise CheckError("%s %s: no %s cut of the net in the box" % (place.net, place.name, layer))
     return count * CUT_LIMIT[layer], count
