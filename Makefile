@@ -100,9 +100,11 @@ layout: build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/current_density.py build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/emitter_paths.py build/layout/core.gds
 
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names, so each build gets its own folder to avoid a race between builds that run side by side.
 build/layout/core.gds: $(wildcard layout/*.py)
-	mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/core.py $@
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(LAYOUT_PYTHON) layout/core.py $@
 
 layout-plot: build/layout/core.gds
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/layout/core.gds core doc/img/core_layout.png
