@@ -24,47 +24,47 @@ The [ditvlna datasheet](doc/datasheet.md) gives the pins, the start-up and trim 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. The core is drawn and extracted (capacitance only), and the other blocks are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). The lumped blocks carry the inductance of their feeds from the core's ports (design note "RF wire loads and feed inductance") and were tuned on the extraction (design note "S21 at ss_hot").
+Every figure below comes from one `signoff run signoff/ditvlna.toml` of this tree, the run that CI repeats, unless another run is named. The core is drawn and extracted (capacitance only), and the other blocks are simulated from their schematics. Corners are tt (1.2 V, 27 C), ss_hot (ss, 1.14 V, 85 C, wcs resistors, capacitors and HBTs), ss_cold (the same at 0 C) and ff_cold (ff, 1.26 V, 0 C, bcs). The lumped blocks carry the inductance of their feeds from the core's ports (design note "RF wire loads and feed inductance") and were tuned on the extraction (design note "S21 at ss_hot"). Each winding carries the DC resistance of its estimated drawn length, and its RF loss sits in a section that carries no DC (design note "Lumped windings' DC resistance"). The testbenches feed VCC1, VCC2 and VDD through 0.5 nH and 0.3 ohm a pin (design note "RF supply decoupling").
 
 | Row (extracted core) | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 58 GHz (dB) | | 18.52 | 14.47 | 16.97 | 21.93 |
-| S21 at 61 GHz (dB) | at least 12 | 18.18 | 14.36 | 16.82 | 21.15 |
-| S21 at 64 GHz (dB) | | 18.23 | 14.41 | 16.94 | 21.02 |
-| Lowest S21, 58 to 64 GHz (dB) | at least 12 | 18.16 | 14.36 | 16.82 | 21.01 |
-| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.36 | 0.11 | 0.15 | 0.92 |
-| Noise figure 58 to 64 GHz (dB) | at most 7 | 4.54 | 5.88 | 4.81 | 3.68 |
-| Differential S11 58 to 64 GHz (dB) | at most -8 | -13.3 | -16.6 | -13.4 | -11.5 |
-| Differential K, 1 to 110 GHz | above 1 | 21.4 | 46.2 | 33.6 | 5.16 |
-| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.936 | 0.932 | 0.932 | 0.939 |
-| Common-mode mu, 1 to 110 GHz | above 1 | 1.38 | 1.51 | 1.39 | 1.31 |
-| Stage current error after trim (%) | at most 5 | 0.27 | 0.54 | 0.29 | 0.06 |
-| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 18.04 | 14.21 | 16.69 | 21.03 |
-| Power (mW) | at most 40 at tt | 24.50 | 23.16 | 23.13 | 25.74 |
+| S21 at 58 GHz (dB) | | 18.88 | 14.96 | 17.41 | 22.11 |
+| S21 at 61 GHz (dB) | at least 12 | 18.43 | 14.66 | 17.11 | 21.32 |
+| S21 at 64 GHz (dB) | | 18.31 | 14.45 | 16.99 | 21.08 |
+| Lowest S21, 58 to 64 GHz (dB) | at least 12 | 18.31 | 14.45 | 16.99 | 21.08 |
+| Gain ripple 58 to 64 GHz (dB) | at most 1.5 | 0.57 | 0.51 | 0.42 | 1.03 |
+| Noise figure 58 to 64 GHz (dB) | at most 7 | 4.48 | 5.95 | 4.83 | 3.59 |
+| Differential S11 58 to 64 GHz (dB) | at most -8 | -13.2 | -16.7 | -13.3 | -11.4 |
+| Differential K, 1 to 110 GHz | above 1 | 17.4 | 38.3 | 23.2 | 7.81 |
+| Differential abs(Delta), 1 to 110 GHz | below 1 | 0.996 | 0.996 | 0.996 | 0.996 |
+| Common-mode mu, 1 to 110 GHz | above 1 | 1.35 | 1.40 | 1.36 | 1.28 |
+| Stage current error after trim (%) | at most 5 | 0.30 | 0.56 | 0.19 | 0.51 |
+| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 18.30 | 14.51 | 16.97 | 21.22 |
+| Power (mW) | at most 40 at tt | 24.42 | 23.08 | 23.04 | 25.74 |
 | DAC droop at full code (%) | at most 2 | 0.45 | 0.47 | 0.57 | 0.40 |
 | Qm's emitter against VSET at full code (mV) | within 2 | 0.67 | -0.26 | -1.00 | 0.78 |
 | VDD minus VB at full code (mV) | at least 50 | 165.7 | 120.3 | 51.4 | 238.1 |
 | VB loop phase margin, worse of mid-scale and full code (deg) | at least 45 | 80.3 | 84.4 | 88.8 | 75.8 |
 | VB settling after an MSB step (ns) | below 350 | 134 | 193 | 274 | 113 |
 | Comparator threshold, ramp against static (LSB) | below 0.1 | 0.060 | | 0.030 | |
-| CMRR at 61 GHz (dB), stretch | at least 10 | 42.2 | 41.4 | 41.3 | 42.6 |
-| Model against transistors, Sdd21 at 61 GHz (dB) | at most 1 | 0.137 | 0.098 | 0.114 | 0.180 |
-| Two-tone IIP3 of the model (dBm), stretch | at least -10 | -10.40 | -8.24 | -9.55 | -12.45 |
+| CMRR at 61 GHz (dB), stretch | at least 10 | 43.8 | 41.9 | 42.8 | 44.6 |
+| Model against transistors, Sdd21 at 61 GHz (dB) | at most 1 | 0.122 | 0.077 | 0.093 | 0.164 |
+| Two-tone IIP3 of the model (dBm), stretch | at least -10 | -10.46 | -8.21 | -9.54 | -12.35 |
 
-The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35, 46 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs, on the RTL and on the netlist routed by the kit's stock OpenROAD flow. The routed block has no routing, DRC or antenna violation, and its worst slack with a 5 % derate is 0.447 ns at the slow corner and 0.188 ns at the fast one (both hold). The Verilog-A model's rows come from the `model` testbench, which fits the model at each corner to simulations of the transistors that it runs itself. IIP3 misses the stretch row's -10 dBm at tt and ff_cold, where the transistors compress 1 dB at -20.3 and -22.0 dBm of available power. The comparator row applies at tt and ss_cold, where the design review asks for it. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks, and at least 1.34 above 20 GHz.
+The stage current error is read 64 clock cycles after reset release in the `top` testbench, which powers the whole macro up from zero, lets the logic and the comparator trim it, and then applies a 61 GHz tone at -40 dBm. The final codes were 39, 38, 35 and 47 at the four corners. The trim logic's own testbench and its reset test in Icarus report no failures and no unknown outputs, on the RTL and on the netlist routed by the kit's stock OpenROAD flow. The routed block has no routing, DRC or antenna violation, and its worst slack with a 5 % derate is 0.447 ns at the slow corner and 0.188 ns at the fast one (both hold). The Verilog-A model's rows come from the `model` testbench, which fits the model at each corner to simulations of the transistors that it runs itself. IIP3 misses the stretch row's -10 dBm at tt and ff_cold, where the transistors compress 1 dB at -20.3 and -22.0 dBm of available power. The comparator row applies at tt and ss_cold, where the design review asks for it. Common-mode mu is lowest at 1 GHz, behind the 1 pF DC blocks, and at least 1.40 above 20 GHz. Differential abs(Delta) is highest at 1 GHz too (0.996), where both ports are nearly lossless reactances behind the DC blocks and K is above 1e5. It is at most 0.959 above 6 GHz, so the architecture's aim of 0.95 is missed at the bottom of the sweep (design note "RF supply decoupling").
 
 ![Sdd21, Sdd11 and noise figure at the four corners](doc/img/rf_corners.png)
 
-The plot is written by `doc/plots.py` from the run folders of that `signoff run`. At ss_hot the gain stays within 1.5 dB of its 61 GHz value from 48 to 74 GHz.
+The plot is written by `doc/plots.py` from the run folders of that `signoff run`. At ss_hot the gain stays within 1.5 dB of its 61 GHz value from 53.25 to 70.5 GHz.
 
 ### Mismatch
 
-Each stage's error over fixed-seed mismatch samples at tt, on the extracted core. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs the same `top` testbench over 100 seeds and took 47 minutes on seven cores.
+Each stage's error over fixed-seed mismatch samples at tt, on the extracted core. The ten samples are those of the `stage_current_mismatch` row in the same `signoff run`. The 100 samples come from `make mismatch`, which runs the same `top` testbench over 100 seeds and took 47 minutes on seven cores. That record was made before the emitter resistors, the sense pair, the emitter wiring and the windings' DC resistance changed, and it was not run again since, so the 100-sample rows describe the earlier drawing. The ten samples ended on codes 33 to 47.
 
 | Stage | Samples | Mean error | Sigma | Worst | Aim |
 |---|---|---|---|---|---|
-| Stage 1 (two units, 1.0 mA) | 10 | -0.46 % | 1.49 % | -2.24 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 2 (twenty units, 10 mA) | 10 | -0.02 % | 1.11 % | +1.93 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 1 (two units, 1.0 mA) | 10 | -0.16 % | 1.39 % | +2.09 % | mean at most 0.5 %, sigma at most 1.6 % |
+| Stage 2 (twenty units, 10 mA) | 10 | +0.31 % | 1.30 % | +2.18 % | mean at most 0.5 %, sigma at most 1.6 % |
 | Stage 1 | 100 | +0.01 % | 1.76 % | -5.27 % | mean at most 0.5 %, sigma at most 1.6 % |
 | Stage 2 | 100 | +0.05 % | 0.96 % | +2.25 % | mean at most 0.5 %, sigma at most 1.6 % |
 
@@ -72,7 +72,7 @@ A sigma from ten samples is uncertain by about a quarter, so the aims are judged
 
 ### Crossings
 
-The shortest testbench of each block was run once at nine crossings of the specification's ranges on the extracted core, outside CI (`make crossings`, 6 minutes on eight cores). Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`.
+The shortest testbench of each block was run once at nine crossings of the specification's ranges on the extracted core, outside CI (`make crossings`, 6 minutes on eight cores). Every row is met there except the comparator's threshold row at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %. The figures are in `doc/crossings.md`. They were run before the changes of the emitter wiring, the windings' DC resistance and the supply network, and not again since.
 
 ### Layout
 
@@ -92,7 +92,7 @@ Beside it, `layout/emitter_paths.py` stands in for the resistance extraction tha
 
 One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
-The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the last CI run, `.ci/run` on a clean clone of commit cea2ce8 with an empty HOME took 807 s. One `top` run took at most 285 s there, because its fourteen runs share the machine's eight cores with the other benches. `.ci/run` prints each deck bench's longest run and its own wall time. From their run folders, the `model` testbench took at most 110 s a corner and the `flow` testbench 62 s.
+The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the last CI run, `.ci/run` on a clean clone of commit 53f0f4a with an empty HOME took 1047 s. One `top` run took at most 411 s there, because its fourteen runs share the machine's eight cores with the other benches. `.ci/run` prints each deck bench's longest run and its own wall time. The `model` and `flow` testbenches are not in that listing, and their times were not read again for this run (110 s a corner and 62 s in an earlier CI run).
 
 ## Getting started
 
@@ -154,4 +154,4 @@ Coils and transformers are lumped half-windings with every coupling, the DC resi
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. The transformers are lumped models until a later step draws them. Outside CI, stage 1 misses the 5 % row in one of 100 mismatch samples, and the comparator's threshold row misses at the three fast and hot crossings. The stretch row for IIP3 is missed at tt and ff_cold. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
+`signoff/pending` lists what is not built or not met. The transformers are lumped models until a later step draws them, and stability from 110 to 300 GHz waits for their solved models. The supply-order start-up, power-down, the fault flag, the manual code and the drawn bias blocks are not built. Magic's resistance extraction misplaces the npn13G2 terminals, so the core is simulated with capacitance only and the emitter wiring is held by `layout/emitter_paths.py` instead (a `tool:` row). Outside CI, stage 1 misses the 5 % row in one of 100 mismatch samples, and the comparator's threshold row misses at the three fast and hot crossings. The stretch row for IIP3 is missed at tt and ff_cold. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.

@@ -26,11 +26,11 @@ VCC1 and VCC2 are separate pins, so you can read each stage's current on its own
 | Supply | Current at tt after trim | Load |
 |---|---|---|
 | VCC1 | 1.003 mA | stage 1, two units |
-| VCC2 | 10.005 mA | stage 2, twenty units |
-| VDD | about 9.4 mA | replica (4 mA), the 80 x IREF reference copy (4 mA), DAC, regulator, comparator bias and logic |
+| VCC2 | 10.003 mA | stage 2, twenty units |
+| VDD | 9.39 mA | replica (4 mA), the 80 x IREF reference copy (4 mA), DAC, regulator, comparator bias and logic |
 | IREF | 50 uA | sourced by you, not counted in the power |
 
-These currents come from the `top` testbench at tt, 64 clock cycles after reset release, on the extracted core (the nominal tt run of `make mismatch`, whose error and power equal the sign-off run's). The VDD current is the remainder of the 24.50 mW of supply power after VCC1 and VCC2.
+These currents come from the `top` testbench at tt in the sign-off run, 64 clock cycles after reset release, on the extracted core, read at the pins behind the testbench's supply network (0.5 nH and 0.3 ohm a pin).
 
 ## Start-up and trim
 
@@ -62,20 +62,20 @@ Every figure below comes from one `signoff run signoff/ditvlna.toml`, on the ext
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Testbench, view |
 |---|---|---|---|---|---|---|
-| Sdd21 at 58 GHz (dB) | | 18.52 | 14.47 | 16.97 | 21.93 | sparam, extracted core |
-| Sdd21 at 61 GHz (dB) | at least 12 | 18.18 | 14.36 | 16.82 | 21.15 | sparam, extracted core |
-| Sdd21 at 64 GHz (dB) | | 18.23 | 14.41 | 16.94 | 21.02 | sparam, extracted core |
-| Lowest Sdd21, 58 to 64 GHz (dB) | at least 12 | 18.16 | 14.36 | 16.82 | 21.01 | sparam, extracted core |
-| Gain ripple, 58 to 64 GHz (dB) | at most 1.5 | 0.36 | 0.11 | 0.15 | 0.92 | sparam, extracted core |
-| Noise figure, highest in 58 to 64 GHz (dB) | at most 7 | 4.54 | 5.88 | 4.81 | 3.68 | noise, extracted core |
-| Sdd11, highest in 58 to 64 GHz (dB) | at most -8 | -13.3 | -16.6 | -13.4 | -11.5 | sparam, extracted core |
-| Differential K, lowest in 1 to 110 GHz | above 1 | 21.4 | 46.2 | 33.6 | 5.16 | sparam, extracted core |
-| Differential abs(Delta), highest in 1 to 110 GHz | below 1 | 0.936 | 0.932 | 0.932 | 0.939 | sparam, extracted core |
-| Common-mode mu, lowest in 1 to 110 GHz | above 1 | 1.38 | 1.51 | 1.39 | 1.31 | sparam, extracted core |
-| CMRR at 61 GHz (dB), stretch | at least 10 | 42.2 | 41.4 | 41.3 | 42.6 | sparam, extracted core |
-| Stage current error after trim (%) | at most 5 | 0.27 | 0.54 | 0.29 | 0.06 | top, extracted core |
-| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 18.04 | 14.21 | 16.69 | 21.03 | top, extracted core |
-| Power (mW) | at most 40 at tt | 24.50 | 23.16 | 23.13 | 25.74 | top, extracted core |
+| Sdd21 at 58 GHz (dB) | | 18.88 | 14.96 | 17.41 | 22.11 | sparam, extracted core |
+| Sdd21 at 61 GHz (dB) | at least 12 | 18.43 | 14.66 | 17.11 | 21.32 | sparam, extracted core |
+| Sdd21 at 64 GHz (dB) | | 18.31 | 14.45 | 16.99 | 21.08 | sparam, extracted core |
+| Lowest Sdd21, 58 to 64 GHz (dB) | at least 12 | 18.31 | 14.45 | 16.99 | 21.08 | sparam, extracted core |
+| Gain ripple, 58 to 64 GHz (dB) | at most 1.5 | 0.57 | 0.51 | 0.42 | 1.03 | sparam, extracted core |
+| Noise figure, highest in 58 to 64 GHz (dB) | at most 7 | 4.48 | 5.95 | 4.83 | 3.59 | noise, extracted core |
+| Sdd11, highest in 58 to 64 GHz (dB) | at most -8 | -13.2 | -16.7 | -13.3 | -11.4 | sparam, extracted core |
+| Differential K, lowest in 1 to 110 GHz | above 1 | 17.4 | 38.3 | 23.2 | 7.81 | sparam, extracted core |
+| Differential abs(Delta), highest in 1 to 110 GHz | below 1 | 0.996 | 0.996 | 0.996 | 0.996 | sparam, extracted core |
+| Common-mode mu, lowest in 1 to 110 GHz | above 1 | 1.35 | 1.40 | 1.36 | 1.28 | sparam, extracted core |
+| CMRR at 61 GHz (dB), stretch | at least 10 | 43.8 | 41.9 | 42.8 | 44.6 | sparam, extracted core |
+| Stage current error after trim (%) | at most 5 | 0.30 | 0.56 | 0.19 | 0.51 | top, extracted core |
+| Transient gain at 61 GHz after self-trim (dB) | at least 12 | 18.30 | 14.51 | 16.97 | 21.22 | top, extracted core |
+| Power (mW) | at most 40 at tt | 24.42 | 23.08 | 23.04 | 25.74 | top, extracted core |
 | DAC droop at full code (%) | at most 2 | 0.45 | 0.47 | 0.57 | 0.40 | dac, extracted core |
 | Qm's emitter against VSET at full code (mV) | within 2 | 0.67 | -0.26 | -1.00 | 0.78 | dac, extracted core |
 | VDD minus VB at full code (mV) | at least 50 | 165.7 | 120.3 | 51.4 | 238.1 | dac, extracted core |
@@ -85,18 +85,18 @@ Every figure below comes from one `signoff run signoff/ditvlna.toml`, on the ext
 | Trim logic bench, failed checks | 0 | 0 | | | | logic, RTL in Icarus |
 | Trim logic reset test, unknown output bits | 0 | 0 | | | | logic, RTL in Icarus |
 
-The comparator row applies at tt and ss_cold, and the logic rows at tt only, because no process corner bears on an RTL simulation. The rows of the behavioural model and of the trim logic's layout are given in their own sections below. Common-mode mu is lowest at 1 to 1.5 GHz, behind the 1 pF DC blocks.
+The comparator row applies at tt and ss_cold, and the logic rows at tt only, because no process corner bears on an RTL simulation. The rows of the behavioural model and of the trim logic's layout are given in their own sections below. Common-mode mu and abs(Delta) are at their worst at 1 GHz, behind the 1 pF DC blocks, where both ports are nearly lossless reactances. Above 20 GHz mu is at least 1.40, and above 6 GHz abs(Delta) is at most 0.959.
 
 One npn13G2 unit at 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
 ## Curves
 
-The curves are drawn by `python3 doc/plots.py --datasheet` from the run folders of the `signoff run` above (the `sparam` testbench for Sdd21 and Sdd11, and the transistors' noise run of the `model` testbench, which sweeps 40 to 80 GHz), of `make linearity`, `make spectrum` and `make mismatch`, all on the extracted core. The grey band is 58 to 64 GHz and the black line is the specification's limit.
+The curves are drawn by `python3 doc/plots.py --datasheet` from the run folders of the `signoff run` above (the `sparam` testbench for Sdd21 and Sdd11, and the transistors' noise run of the `model` testbench, which sweeps 40 to 80 GHz), of `make linearity`, `make spectrum` and `make mismatch`, all on the extracted core. The Sdd21, Sdd11 and NF curves come from the present sign-off run, and the mismatch, compression and spectrum curves from earlier runs of those targets, before the changes of the emitter wiring, the windings' DC resistance and the supply network. The grey band is 58 to 64 GHz and the black line is the specification's limit.
 
 ![Sdd21 at the four corners](img/ds_sdd21.png)
 ![Sdd11 at the four corners](img/ds_sdd11.png)
 
-The gain peaks between 51.75 and 53.25 GHz at every corner, below the band, and varies by at most 0.92 dB inside it.
+The gain peaks between 50.25 and 52.0 GHz at every corner, below the band, and varies by at most 1.03 dB inside it.
 
 ![Noise figure at the four corners](img/ds_nf.png)
 
@@ -112,14 +112,14 @@ The histogram shows each stage's current error after the self-trim over 100 fixe
 |---|---|---|---|---|---|
 | Stage 1 (two units, 1.0 mA) | 100 | +0.01 % | 1.76 % | -5.27 % | mean at most 0.5 %, sigma at most 1.6 % |
 | Stage 2 (twenty units, 10 mA) | 100 | +0.05 % | 0.96 % | +2.25 % | mean at most 0.5 %, sigma at most 1.6 % |
-| Stage 1, CI samples | 10 | -0.46 % | 1.49 % | -2.24 % | |
-| Stage 2, CI samples | 10 | -0.02 % | 1.11 % | +1.93 % | |
+| Stage 1, CI samples | 10 | -0.16 % | 1.39 % | +2.09 % | |
+| Stage 2, CI samples | 10 | +0.31 % | 1.30 % | +2.18 % | |
 
-Stage 1 misses its sigma aim, and one of the 100 samples (sample 12, at 3.0 sigma) lies beyond the specification's 5 %. This is an open item. The ten samples of the sign-off run's `stage_current_mismatch` row stay within 2.24 %. The final codes of the 100 samples lie between 22 and 54, so the search never reaches either end of the DAC.
+Stage 1 misses its sigma aim, and one of the 100 samples (sample 12, at 3.0 sigma) lies beyond the specification's 5 %. This is an open item. The final codes of the 100 samples lie between 22 and 54, so the search never reaches either end of the DAC. The 100 samples and the histogram come from the earlier drawing, before the emitter resistors, the sense pair, the emitter wiring and the windings' DC resistance changed, and `make mismatch` was not run again since. The ten samples of the present sign-off run's `stage_current_mismatch` row stay within 2.18 % and end on codes 33 to 47.
 
 ## Power
 
-The macro draws 24.50 mW at tt after the trim, against the specification's 40 mW, with the bench reference excluded. Stage 2 takes about half of it (12.0 mW on VCC2), stage 1 1.2 mW on VCC1, and the bias section the rest on VDD. The power is 23.16 mW at ss_hot, 23.13 mW at ss_cold and 25.74 mW at ff_cold. These four figures come from the `top` testbench in the sign-off run, and the split by supply from the currents given under Supplies and reference, all on the extracted core.
+The macro draws 24.42 mW at tt after the trim, against the specification's 40 mW, with the bench reference excluded. Stage 2 takes about half of it (12.0 mW on VCC2), stage 1 1.2 mW on VCC1, and the bias section the rest on VDD. The power is 23.08 mW at ss_hot, 23.04 mW at ss_cold and 25.74 mW at ff_cold, at the pins. These four figures come from the `top` testbench in the sign-off run, and the split by supply from the currents given under Supplies and reference, all on the extracted core.
 
 ## Layout
 
@@ -127,7 +127,7 @@ The macro draws 24.50 mW at tt after the trim, against the specification's 40 mW
 
 The drawn core is 104.0 x 199.6 um. It holds the RF units, the neutralisation dummies, the replica, Qm, the emitter resistor array and the DAC. The HBT array is at the north end, the resistor array below it and the DAC at the south edge. T1's windings and T2's primary face the north edge, T2's secondary the east edge and the output coil the west edge, and the bias, code and supply ports leave on the south edge. The transformers and the output coil are drawn in a later step, and the DC blocks and the bias blocks are simulated from their schematics.
 
-`signoff run signoff/core.toml` passes DRC, LVS, extraction and the `core` testbench, whose reverse isolation of the neutralised stage 2 at 61 GHz is -40.1, -38.9, -39.2 and -41.4 dB at tt, ss_hot, ss_cold and ff_cold (at most -33 dB).
+`signoff run signoff/core.toml` passes DRC, LVS, extraction and the `core` testbench, whose reverse isolation of the neutralised stage 2 at 61 GHz is -40.3, -39.1, -39.4 and -41.6 dB at tt, ss_hot, ss_cold and ff_cold (at most -33 dB). Its `emitter_balance` row puts each stage within 0.08 % of the replica's unit current times its units at one VB (at most 0.5 %).
 
 ## Limits of the simulation
 
@@ -136,7 +136,7 @@ The drawn core is 104.0 x 199.6 um. It holds the RF units, the neutralisation du
 - The core's extraction holds capacitance only. Route inductance inside the core is counted in the feeds of the lumped blocks, and the extracted capacitors do not follow the capacitor corner.
 - The noise figure comes from .noise at the trimmed operating point, so it is an estimate. ngspice has no periodic noise analysis. The comparator clock stops at DONE, so no clock edge reaches the bias while the amplifier runs, but the CLK input buffer and the logic still switch if you keep CLK running.
 - Compression is simulated on the transistors at 61 GHz only, over the first 0.6 ns of each tone from the trimmed operating point, so a slow shift of the bias under a large signal is not included. Intermodulation is simulated on the model alone.
-- Mismatch was run at tt only, over 100 fixed seeds. Nine crossings of the supply, temperature and process ranges were run outside CI on the shortest testbench of each block. The comparator's threshold row is missed at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %.
+- Mismatch was run at tt only, over 100 fixed seeds. Nine crossings of the supply, temperature and process ranges were run outside CI on the shortest testbench of each block, before the changes of the emitter wiring, the windings' DC resistance and the supply network. The comparator's threshold row is missed at the three fast and hot crossings (at most 0.26 LSB against 0.1 LSB), where the self-trim still ends within 0.84 %.
 - The macro contains no pads and no ESD devices.
 
 ## Behavioural model
@@ -152,20 +152,20 @@ The drawn core is 104.0 x 199.6 um. It holds the RF units, the neutralisation du
 | gain | resonator voltage to open-circuit output voltage | least squares on Sdd21 in dB from 58 to 64 GHz |
 | rout | output resistance across outp and outn | the transistors' Sdd22 at 61 GHz with the 30 fF load removed |
 
-The `model` testbench fits the model afresh at each corner, from simulations of the transistors that it runs itself: the trim search and S-parameters of the `sparam` testbench, the noise figure from 40 to 80 GHz, and a 61 GHz single tone at seven levels from -40 to -13 dBm. It then runs the model in ngspice for its Sdd21 and noise at 61 GHz and a two-tone test at 60.9 and 61.1 GHz, 15 dB below the transistors' P1dB. The fitted parameters of a run are written to `model.json` in its folder, so you can take them for your own testbench. Take the corner you design for, because the gain spans 14.4 to 21.2 dB over the four corners.
+The `model` testbench fits the model afresh at each corner, from simulations of the transistors that it runs itself: the trim search and S-parameters of the `sparam` testbench, the noise figure from 40 to 80 GHz, and a 61 GHz single tone at seven levels from -40 to -13 dBm. It then runs the model in ngspice for its Sdd21 and noise at 61 GHz and a two-tone test at 60.9 and 61.1 GHz, 15 dB below the transistors' P1dB. The fitted parameters of a run are written to `model.json` in its folder, so you can take them for your own testbench. Take the corner you design for, because the gain spans 14.7 to 21.3 dB over the four corners.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Sdd21 at 61 GHz, transistors (dB) | | 18.18 | 14.36 | 16.82 | 21.15 |
-| Sdd21 at 61 GHz, model (dB) | | 18.32 | 14.46 | 16.93 | 21.33 |
-| Model against transistors at 61 GHz (dB) | at most 1 | 0.137 | 0.098 | 0.114 | 0.180 |
-| Input P1dB, transistors (dBm) | | -20.26 | -18.04 | -19.37 | -21.99 |
+| Sdd21 at 61 GHz, transistors (dB) | | 18.43 | 14.66 | 17.11 | 21.32 |
+| Sdd21 at 61 GHz, model (dB) | | 18.56 | 14.74 | 17.20 | 21.48 |
+| Model against transistors at 61 GHz (dB) | at most 1 | 0.122 | 0.077 | 0.093 | 0.164 |
+| Input P1dB, transistors (dBm) | | -20.28 | -18.00 | -19.39 | -22.09 |
 | Input P1dB, model (dBm) | | -19.96 | -17.82 | -19.11 | -21.98 |
-| Two-tone IIP3, model (dBm), stretch | at least -10 | -10.40 | -8.24 | -9.55 | -12.45 |
-| f0 (GHz), Q | | 61.66, 2.09 | 60.28, 2.16 | 60.55, 2.12 | 63.00, 2.08 |
-| rin, rout (ohm) | | 70.4, 162.8 | 81.3, 164.3 | 71.2, 158.7 | 62.4, 155.5 |
+| Two-tone IIP3, model (dBm), stretch | at least -10 | -10.46 | -8.21 | -9.54 | -12.35 |
+| f0 (GHz), Q | | 60.08, 2.08 | 58.47, 2.15 | 58.87, 2.10 | 61.56, 2.07 |
+| rin, rout (ohm) | | 69.8, 165.1 | 80.8, 165.4 | 70.7, 160.5 | 62.0, 158.7 |
 
-Every row but the model's P1dB comes from the `model` testbench in the `signoff run` of the performance table. The model's P1dB comes from `make linearity`, which runs the `model` testbench at the four corners and sweeps the model with one tone from -40 dBm to 5 dB past the transistors' P1dB, and with two tones from -45 to -25 dBm a tone. Power levels are the available power from the 100 ohm differential source, per tone for two tones. All transistor figures are on the extracted core.
+Every row but the model's P1dB comes from the `model` testbench in the `signoff run` of the performance table. The model's P1dB comes from an earlier run of `make linearity`, made before the changes of the emitter wiring, the windings' DC resistance and the supply network and not run again since, as are both plots below. `make linearity` runs the `model` testbench at the four corners and sweeps the model with one tone from -40 dBm to 5 dB past the transistors' P1dB, and with two tones from -45 to -25 dBm a tone. Power levels are the available power from the 100 ohm differential source, per tone for two tones. All transistor figures are on the extracted core.
 
 IIP3 misses the stretch row's -10 dBm at tt and ff_cold, the corners with the most gain. The cubic term is fitted from the transistors' own compression, and IIP3 lies 9.6 dB above their P1dB, as for any cubic. The input pair runs at 0.5 mA a side, and with a match its signal current reaches that at about -19 dBm of available power, so stage 1 compresses first, with stage 2 as early at ff_cold (design note "Model IIP3 below the stretch aim"). The row gates nothing and is listed as an open item.
 
