@@ -165,8 +165,8 @@ The macro as signed off on the extracted core was read again against the SG13G2 
    * - R25
      - The extraction held capacitance only. From the specification's sheet and via resistances, the TAP2 strap and drop drop about 11 mV at 10 mA, the ET1 stack 6.7 mV at 1 mA and the row via stacks 3 mV, against D = 170 mV. The trim takes out only what the replica's own path shares, so a stage could sit 1 to 3 % off target while every row passed.
      - serious
-     - Magic's resistance extraction misplaces every npn13G2 terminal, so it cannot serve (``signoff/pending``, ``emitter_wiring_extraction``). Each group's wiring was estimated from the drawn geometry, and the paths were redrawn so that each unit's wiring is the same in every group: 32.6, 31.3 and 33.9 ohm a unit for stage 1, stage 2 and the replica, from 65.2, 41.8 and 53.9 ohm. Every group's emitter resistors are now 340 ohm, and the trim's small offsets moved into the sense pair (design note "Emitter wiring resistance").
-     - Own row ``emitter_balance`` on the ``core`` bench (each stage against the replica's unit current at one VB, within 0.5 % at every corner) with a planted fault of stage 1's old resistor length. On the capacitance-only extraction it sees the resistor match, not the wiring.
+     - Magic's resistance extraction misplaces every npn13G2 terminal, so it cannot serve (``signoff/pending``, ``emitter_wiring_extraction``). Each group's wiring was estimated from the drawn geometry, and the paths were redrawn so that each unit's wiring is the same in every group: 31.5, 32.6 and 32.3 ohm a unit for stage 1, stage 2 and the replica at the specification's target sheet and cut resistances, from 65.2, 41.8 and 53.9 ohm. Qm's path to the point that the regulator senses carries the same, so the wiring does not move the trim code. Every group's emitter resistors are now 340 ohm, and the trim's small offsets moved into the sense pair (design note "Emitter wiring resistance").
+     - Own row ``emitter_balance`` on the ``core`` bench (each stage against the replica's unit current at one VB, within 0.5 % at every corner) with a planted fault of stage 1's old resistor length. On the capacitance-only extraction it sees the resistor match, not the wiring, so ``layout/emitter_paths.py``, which ``make layout`` runs, reads each group's path from the drawn GDS and fails beyond 0.5 % against the replica or 4 codes of trim shift from Qm's path. Its test plants narrow ET1 strips.
    * - R26
      - Each lumped winding set its series resistance from Q = 12 at 61 GHz, so it carried its RF loss at DC. T1's emitter half-winding and feed carried 5.17 ohm where a drawn TopMetal2 winding has about 0.3 ohm, and stage 1's emitter resistors were shortened to absorb it. With drawn windings stage 1 would rise by about 1.2 %, and parts beyond 5 % would rise from about 0.4 % to about 2 % (an estimate).
      - medium
