@@ -3,32 +3,23 @@ import io
 import os
 import sys
 
-import klayout.db as db
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import emitter_paths as ep  # noqa: E402
-from current_density import LABEL, LAYERS, CheckError  # noqa: E402
-from test_current_density import draw_core  # noqa: E402
+from current_density import CheckError  # noqa: E402
+from test_current_density import draw_core, write_gds  # noqa: E402
 
 NARROW_ET1 = os.path.join(ROOT, "tests", "cases", "emitter_paths_narrow_et1_strips.patch")
 
 
 def known_gds(tmp_path):
     """A 20 x 0.5 um Metal3 wire labelled VQM on four Via3 cuts to a Metal4 pad."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("core")
     shapes = [("Metal3", 0.0, 0.0, 20.0, 0.5), ("Metal4", 18.0, 0.0, 20.0, 0.5)]
     shapes += [("Via3", 18.1 + 0.45 * i, 0.15, 18.29 + 0.45 * i, 0.34) for i in range(4)]
-    for name, x1, y1, x2, y2 in shapes:
-        top.shapes(layout.layer(LAYERS[name], 0)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(LAYERS["Metal3"], LABEL)).insert(db.DText("VQM", db.DTrans(5.0, 0.25)))
-    path = str(tmp_path / "known.gds")
-    layout.write(path)
-    return path
+    return write_gds(tmp_path / "known.gds", shapes, [("Metal3", "VQM", 5.0, 0.25)])
 
 
 def known_group(units=1, wire_units=1):
