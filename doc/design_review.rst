@@ -146,7 +146,7 @@ R14 to R23 came from a review of the first circuit as it landed and of the plan 
 Review of the signed-off macro
 ------------------------------
 
-The macro as signed off on the extracted core was read again against the SG13G2 Process Specification's current limits, with its benches swept beyond the specification's range and with a supply impedance, and the plan for the drawn passives and the modes was then reviewed on paper. R24 to R35 are the faults shown. The drawn passives (R27, R29, R31 to R33) and the modes with the drawn bias blocks (R30, R34, R35) are not built yet, so their fixes below are plans, and each stands in ``signoff/pending`` until it is built.
+The macro as signed off on the extracted core was read again against the SG13G2 Process Specification's current limits, with its benches swept beyond the specification's range and with a supply impedance, and the plan for the drawn passives and the modes was then reviewed on paper. R24 to R36 are the faults shown. The drawn passives (R27, R29, R31 to R33) and the modes with the drawn bias blocks (R30, R34, R35) are not built yet, so their fixes below are plans, and each stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ The macro as signed off on the extracted core was read again against the SG13G2 
      - serious
      - Planned with the drawn bias blocks: wide fingers so the whole extraction stays near 300 MOS devices, one ``top`` timed on a finger-split netlist before drawing, and the start-up and power-down cases in a short testbench that ends at DONE. ``make em`` runs two solves side by side. Not built yet.
      - ``.ci/run`` prints each bench's longest run and its wall time.
+   * - R36
+     - IREF sourced before VDD lifts the pin above the mirror's rating, and an early reset release leaves the code high at ss_cold, beyond 5 %.
+     - medium
+     - The datasheet requires IREF no earlier than VDD.
+     - None. The datasheet excludes it.

@@ -19,7 +19,7 @@ The input stage is a common-base pair whose bases are driven from the emitters t
 | RST_N | digital in | VSS to VDD | active low reset into a kit buffer (sg13g2_buf_1), the search starts when it rises |
 | DONE | digital out | VSS to VDD | high once the trim code is final, from a kit buffer (sg13g2_buf_4) |
 
-VCC1 and VCC2 are separate pins, so you can read each stage's current on its own supply. The `top` testbench ramps all three supplies and IREF together from zero in 1 us.
+VCC1 and VCC2 are separate pins, so you can read each stage's current on its own supply.
 
 ## Supplies and reference
 
@@ -34,6 +34,8 @@ These currents come from the `top` testbench at tt in the sign-off run, 64 clock
 
 ## Start-up and trim
 
+Bring VCC1 and VCC2 up with VDD, source IREF no earlier than VDD, and release RST_N at least 0.5 us after all of them have settled, as the `top` testbench does. The search does not wait for the supplies or IREF. With VCC1 and VCC2 3 us later than VDD, it ends on code 60 and both stages sit about 8 % above target (design review R30). With IREF sourced before VDD, the pin is driven above the rating of its 1.2 V mirror devices, and a release of RST_N soon after power-up ends the search high at ss_cold, beyond the specification's 5 % (design review R36).
+
 While RST_N is low, the trim code is mid-scale (100000), DONE is low and the comparator clock is gated off. The DAC therefore biases the amplifier at mid-scale while the supplies come up and until the search starts.
 
 The search starts on the first falling CLK edge after RST_N rises and tries one bit every four clock periods, from the MSB down. The code changes on a falling edge, and the comparator is clocked only on the fourth rising edge after it, so VB settles for 350 ns before each decision. The logic clears the trial bit when the replica's current is above the reference (the drop on Rrep exceeds the drop on Rref). After the sixth decision the half-LSB cell turns on, DONE rises, and the comparator clock stops, so no clock edge or kickback reaches the bias while the amplifier runs. CLK may keep running after DONE. A new low pulse on RST_N at any time restarts the search from mid-scale.
@@ -47,7 +49,7 @@ The search starts on the first falling CLK edge after RST_N rises and tries one 
 | LSB decision, DONE rises, half-LSB cell on | 2.4 us after the count starts, at most 25 clock cycles |
 | stage currents read by the testbench | 64 clock cycles (6.4 us) |
 
-The `top` testbench releases RST_N at 1.5 us, after the supplies have ramped in 1 us, with 200 ps edges on CLK and RST_N behind 50 ohm. It reads the currents at 7.9 us and then applies a 61 GHz tone at -40 dBm. The final codes at tt, ss_hot, ss_cold and ff_cold were 39, 38, 35 and 46.
+The `top` testbench ramps all three supplies and IREF together from zero in 1 us and releases RST_N at 1.5 us, with 200 ps edges on CLK and RST_N behind 50 ohm. It reads the currents at 7.9 us and then applies a 61 GHz tone at -40 dBm. The final codes at tt, ss_hot, ss_cold and ff_cold were 39, 38, 35 and 47.
 
 | Logic signal | Width | Meaning |
 |---|---|---|
