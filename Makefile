@@ -95,10 +95,12 @@ spectrum: model-runs
 
 # Drawn core
 
-# The current density and emitter wiring checks run on every call, so an old GDS cannot pass unchecked.
+# The current density, emitter wiring and wide metal space checks run on every call, so an old
+# GDS cannot pass unchecked. The last stands in for rules that the kit's DRC deck does not report.
 layout: build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/current_density.py build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/emitter_paths.py build/layout/core.gds
+	$(LAYOUT_PYTHON) layout/wide_space.py build/layout/core.gds
 
 # The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
 # names, so each build gets its own folder to avoid a race between builds that run side by side.

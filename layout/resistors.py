@@ -272,7 +272,9 @@ class Array:
 
     def rail_metal3(self, mirror):
         """Metal3 over one half of the rail, joined to it between the strips that cross it."""
-        space = 0.21
+        # The strips and the stage 2 riser are wider than 0.39 um and run beside the stacks
+        # and the rail's end for its whole 2.14 um, so they keep 0.24 um (Mn.e).
+        space = 0.24
         strips = [body_left(1) + EREP_STRIP[1][0], body_left(1) + EREP_STRIP[1][1],
                   body_left(1) + ET1_STRIP[0], body_left(1) + ET1_STRIP[1],
                   body_left(2) + EREP_STRIP[2][0], body_left(2) + EREP_STRIP[2][1],

@@ -1,0 +1,110 @@
+"""Space beside wide metal lines in the drawn core (rules M1.e, M1.f, Mn.e and Mn.f)
+
+The kit's KLayout deck, which signoff's drc runs, draws these rules as a separation
+between a metal and the same metal opened by half the width, with KLayout's default
+shielding. The wide line's own edge then shields every neighbour, so the deck reports
+nothing, not even two 1 um Metal2 bars 0.22 um apart over 3 um. This script applies the
+same rules, with the kit's values, with shielding off.
+"""
+import json
+import os
+import sys
+
+import klayout.db as db
+
+RULES_JSON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
+                          "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+
+# (rule, metal, GDS layer, key in the kit's rule values); drawing datatype 0
+RULES = [("M1.e", "Metal1", 8, "M1_e"), ("M1.f", "Metal1", 8, "M1_f")]
+for _n, _layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
+    RULES += [("M%d.e" % _n, "Metal%d" % _n, _layer, "Mn_e"), ("M%d.f" % _n, "Metal%d" % _n, _layer, "Mn_f")]
+
+
+class CheckError(Exception):
+    pass
+
+
+def rule_values(path=RULES_JSON):
+    """Each rule's (space, width, run) in um from the kit's rule values."""
+    try:
+        with open(path) as f:
+            values = json.load(f)["drc_rules"]
+        return {rule: (float(values[key]), float(values[key + "_w"]), float(values[key + "_cr"]))
+                for rule, _, _, key in RULES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CheckError("cannot read the kit's rule values in %s: %s" % (path, error))
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise CheckError("no GDS at %s" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError("cannot read %s: %s" % (path, error))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError("%s has %d top cells, not one" % (path, len(tops)))
+    return layout, tops[0]
+
+
+def places(layout, top, gds_layer, space, width, run):
+    """Places where a metal lies closer than space to a part of it wider than width, over more than run.
+
+    Returns (x, y, gap) in um, one for each pair of facing edges, sorted."""
+    index = layout.find_layer(gds_layer, 0)
+    if index is None:
+        return []
+    metal = db.Region(top.begin_shapes_rec(index))
+    metal.merge()
+    half = round(width / 2 / layout.dbu)
+    wide = metal.sized(-half).sized(half)
+    pairs = metal.separation_check(wide, round(space / layout.dbu), False, db.Metrics.Projection, None,
+                                   round((run + 0.001) / layout.dbu), None, False)
+    found = {}
+    for pair in pairs.each():
+        box = pair.bbox().to_dtype(layout.dbu)
+        gap = pair.distance() * layout.dbu
+        key = (round(box.center().x, 3), round(box.center().y, 3))
+        found[key] = min(gap, found.get(key, gap))
+    return sorted((x, y, gap) for (x, y), gap in found.items())
+
+
+def check(path, rules_json=RULES_JSON, out=sys.stdout):
+    """Print each rule's places; return {rule: places} for the rules that have any."""
+    values = rule_values(rules_json)
+    layout, top = read(path)
+    misses = {}
+    for rule, metal, gds_layer, _ in RULES:
+        space, width, run = values[rule]
+        found = places(layout, top, gds_layer, space, width, run)
+        out.write("%-5s %-7s %.2f um beside a line wider than %.2f um over more than %.1f um: %d place%s\n"
+                  % (rule, metal, space, width, run, len(found), "" if len(found) == 1 else "s"))
+        for x, y, gap in found:
+            out.write("      %.3f um at (%.3f, %.3f)\n" % (gap, x, y))
+        if found:
+            misses[rule] = found
+    return misses
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.stderr.write("usage: wide_space.py GDS\n")
+        return 2
+    try:
+        misses = check(argv[1])
+    except CheckError as error:
+        print("wide metal space: error: %s" % error)
+        return 1
+    if misses:
+        print("wide metal space: %d places too close, in %s"
+              % (sum(len(found) for found in misses.values()), ", ".join(sorted(misses))))
+        return 1
+    print("wide metal space: no place closer than M1.e, M1.f, Mn.e or Mn.f allows")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
