@@ -94,7 +94,7 @@ The kit's KLayout deck, which the sign-off's DRC runs, reports nothing for the r
 
 One npn13G2 unit at J = 0.5 mA and VCE of 1 V (`make device`, schematic) has fT of 241 GHz, an MSG of 11.9 dB and a unilateral gain of 15.2 dB at 61 GHz at tt, and 181 GHz, 10.7 dB and 12.1 dB at ss_hot.
 
-The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the last CI run, `.ci/run` on a clean clone of commit 4f103f0 with an empty HOME took 679 s (1047 s on 53f0f4a, with the same figures). One `top` run took at most 254 s there (411 s before), because its fourteen runs share the machine's eight cores with the other benches. `.ci/run` prints each deck bench's longest run and its own wall time. The `model` and `flow` testbenches are not in that listing, and their times were not read again for this run (110 s a corner and 62 s in an earlier CI run).
+The core's extraction holds 151 MOS devices (the DAC's fixed part in 12 um fingers, its binary cells in 2.1 um fingers and ten end dummies) and 90 HBTs, 43 of them dummies. In the CI run on a clean clone of commit 61d5569 with an empty HOME, `.ci/run` took 1579 s (799 s on 8222ccc in an earlier session, with the same figures). One `top` run took at most 624 s there, because its fourteen runs share the machine's eight cores with the other benches, and a lone `top` run at tt took 6.8 minutes the same day, so the bench allows 20 minutes a run. `.ci/run` prints each deck bench's longest run and its own wall time. The `model` and `flow` testbenches are not in that listing, and their times were not read again for this run (110 s a corner and 62 s in an earlier CI run).
 
 ## Getting started
 

@@ -95,7 +95,7 @@ On this extraction the row sees only the resistor ratios and the T1 stand-in, be
 
 The capacitance-only extraction sees none of the wiring, so these figures move only with the resistors. Stage 1 reads 1.1 % lower because its resistors no longer absorb the lumped winding's 5.17 ohm, which a drawn T1 (0.3 ohm a half) gives back (design note "Trim spread over mismatch"). With the wiring that the check gives, the drawn core would add about +0.19 % to stage 1 and -0.07 % to stage 2 at a fixed VB.
 
-A `top` run with the core extracted as `rc` (a scratch copy of `signoff/ditvlna.toml` under `build/`) did not finish within the bench's 10 minutes (build/runs/top_rc_after). With the bench's limit raised to 40 minutes in the scratch copy it took 19 min 29 s (build/runs/top_rc_long), against 5 min 13 s and 4 min 29 s for the same run on the capacitance-only extraction (build/runs/top_c_after, build/runs/top_c_final), each alone on one core while other work shared the machine. That is 3.7 times as long, so `signoff/ditvlna.toml` keeps the core at `c`. The `rc` run ended on code 63 (`trim_code_edge`), with stage 1 at +6.47 %, stage 2 at +0.53 % and 18.00 dB of gain. Its replica carries the misplaced 4 mA of the root unit, about 28 mV more than the drawn replica drops, which alone takes the needed VSET beyond the DAC's top, so the run does not tell the drawn core's code.
+A `top` run with the core extracted as `rc` (a scratch copy of `signoff/ditvlna.toml` under `build/`) did not finish within the 10 minutes that the bench then allowed (build/runs/top_rc_after). With the bench's limit raised to 40 minutes in the scratch copy it took 19 min 29 s (build/runs/top_rc_long), against 5 min 13 s and 4 min 29 s for the same run on the capacitance-only extraction (build/runs/top_c_after, build/runs/top_c_final), each alone on one core while other work shared the machine. That is 3.7 times as long, so `signoff/ditvlna.toml` keeps the core at `c`. The `rc` run ended on code 63 (`trim_code_edge`), with stage 1 at +6.47 %, stage 2 at +0.53 % and 18.00 dB of gain. Its replica carries the misplaced 4 mA of the root unit, about 28 mV more than the drawn replica drops, which alone takes the needed VSET beyond the DAC's top, so the run does not tell the drawn core's code.
 
 ## Attempts that failed
 
