@@ -96,7 +96,7 @@ spectrum: model-runs
 # Drawn core
 
 # The current density, emitter wiring and wide metal space checks run on every call, so an old
-# GDS cannot pass unchecked. The last stands in for rules that the kit's DRC deck does not report.
+# GDS cannot pass unchecked. The last stands in where the kit's DRC deck misses two wide lines too close.
 layout: build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/current_density.py build/layout/core.gds
 	$(LAYOUT_PYTHON) layout/emitter_paths.py build/layout/core.gds

@@ -2,9 +2,9 @@
 
 The kit's KLayout deck, which signoff's drc runs, draws these rules as a separation
 between a metal and the same metal opened by half the width, with KLayout's default
-shielding. The wide line's own edge then shields every neighbour, so the deck reports
-nothing, not even two 1 um Metal2 bars 0.22 um apart over 3 um. This script applies the
-same rules, with the kit's values, with shielding off.
+shielding. It reports a narrow line too close to a wide one, but not two wide lines too
+close to each other, such as two 1 um Metal2 bars 0.22 um apart over 3 um. This script
+applies the same rules, with the kit's values, with shielding off.
 """
 import json
 import os

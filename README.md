@@ -88,7 +88,7 @@ The sign-off does not check current density. `layout/current_density.py` does, a
 
 Beside it, `layout/emitter_paths.py` stands in for the resistance extraction that the HBT array defeats: it reads each group's emitter path from the drawn GDS as wires and cuts, at the sheet and cut resistances of the SG13G2 Process Specification, sections 2.13 and 2.14, and `make layout` fails when a stage lies more than 0.5 % from the replica at a fixed VB or Qm's path moves the trim by more than 4 codes (design note "Emitter wiring resistance").
 
-The kit's KLayout deck, which the sign-off's DRC runs, reports nothing for the rules on space beside wide metal lines (M1.e, M1.f, Mn.e and Mn.f), even two 1 um Metal2 bars 0.22 um apart over 3 um. `layout/wide_space.py` applies those four rules to the drawn GDS with the kit's values, and `make layout` fails on any place too close. On this tree it finds none on Metal1 to Metal5 (design note "Space beside wide metal").
+The kit's KLayout deck, which the sign-off's DRC runs, reports a narrow line too close to a wide one under the rules on space beside wide metal lines (M1.e, M1.f, Mn.e and Mn.f), but not two wide lines too close to each other, such as two 1 um Metal2 bars 0.22 um apart over 3 um. `layout/wide_space.py` applies those four rules to the drawn GDS with the kit's values, and `make layout` fails on any place too close. On this tree it finds none on Metal1 to Metal5 (design note "Space beside wide metal").
 
 ### Device and run time
 
@@ -156,4 +156,4 @@ Coils and transformers are lumped half-windings with every coupling, the DC resi
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met. The transformers are lumped models until a later step draws them, and stability from 110 to 300 GHz waits for their solved models. The supply-order start-up, power-down, the fault flag, the manual code and the drawn bias blocks are not built. Magic's resistance extraction misplaces the npn13G2 terminals, so the core is simulated with capacitance only and the emitter wiring is held by `layout/emitter_paths.py` instead (a `tool:` row). The kit's DRC deck does not report the rules on space beside wide metal lines, and `layout/wide_space.py` checks them instead (a second `tool:` row). Outside CI, stage 1 misses the 5 % row in one of 100 mismatch samples, and the comparator's threshold row misses at the three fast and hot crossings. The stretch row for IIP3 is missed at tt and ff_cold. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
+`signoff/pending` lists what is not built or not met. The transformers are lumped models until a later step draws them, and stability from 110 to 300 GHz waits for their solved models. The supply-order start-up, power-down, the fault flag, the manual code and the drawn bias blocks are not built. Magic's resistance extraction misplaces the npn13G2 terminals, so the core is simulated with capacitance only and the emitter wiring is held by `layout/emitter_paths.py` instead (a `tool:` row). The kit's DRC deck misses two wide metal lines too close to each other, and `layout/wide_space.py` checks them instead (a second `tool:` row). Outside CI, stage 1 misses the 5 % row in one of 100 mismatch samples, and the comparator's threshold row misses at the three fast and hot crossings. The stretch row for IIP3 is missed at tt and ff_cold. Design failures met so far, with their causes and fixes, are in `doc/notes/`, and the design review is in `doc/design_review.rst`.
