@@ -175,21 +175,26 @@ PLACES = [Place(*row) for row in [
 ]]
 
 
+def read_gds(path):
+    """The layout of a GDS file and its one top cell."""
+    if not os.path.isfile(path):
+        raise CheckError("no GDS at %s" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError("cannot read %s: %s" % (path, error))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise CheckError("%s has %d top cells, expected one" % (path, len(tops)))
+    return layout, tops[0]
+
+
 class Drawing:
     """The flattened GDS with its metal and via nets."""
 
     def __init__(self, path, anchors=None):
-        if not os.path.isfile(path):
-            raise CheckError("no GDS at %s" % path)
-        layout = db.Layout()
-        try:
-            layout.read(path)
-        except RuntimeError as error:
-            raise CheckError("cannot read %s: %s" % (path, error))
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise CheckError("%s has %d top cells, expected one" % (path, len(tops)))
-        top = tops[0]
+        layout, top = read_gds(path)
         top.flatten(-1, True)
         self.um = 1.0 / layout.dbu
 

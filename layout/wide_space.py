@@ -12,17 +12,14 @@ import sys
 
 import klayout.db as db
 
+from current_density import LAYERS, CheckError, read_gds
+
 RULES_JSON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                           "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 
-# (rule, metal, GDS layer, key in the kit's rule values); drawing datatype 0
-RULES = [("M1.e", "Metal1", 8, "M1_e"), ("M1.f", "Metal1", 8, "M1_f")]
-for _n, _layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
-    RULES += [("M%d.e" % _n, "Metal%d" % _n, _layer, "Mn_e"), ("M%d.f" % _n, "Metal%d" % _n, _layer, "Mn_f")]
-
-
-class CheckError(Exception):
-    pass
+# (rule, metal, key in the kit's rule values)
+RULES = [("M1.e", "Metal1", "M1_e"), ("M1.f", "Metal1", "M1_f")]
+RULES += [("M%d.%s" % (n, r), "Metal%d" % n, "Mn_" + r) for n in range(2, 6) for r in "ef"]
 
 
 def rule_values(path=RULES_JSON):
@@ -31,30 +28,16 @@ def rule_values(path=RULES_JSON):
         with open(path) as f:
             values = json.load(f)["drc_rules"]
         return {rule: (float(values[key]), float(values[key + "_w"]), float(values[key + "_cr"]))
-                for rule, _, _, key in RULES}
+                for rule, _, key in RULES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError("cannot read the kit's rule values in %s: %s" % (path, error))
 
 
-def read(path):
-    if not os.path.isfile(path):
-        raise CheckError("no GDS at %s" % path)
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError("cannot read %s: %s" % (path, error))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError("%s has %d top cells, not one" % (path, len(tops)))
-    return layout, tops[0]
-
-
-def places(layout, top, gds_layer, space, width, run):
+def places(layout, top, metal_name, space, width, run):
     """Places where a metal lies closer than space to a part of it wider than width, over more than run.
 
     Returns (x, y, gap) in um, one for each pair of facing edges, sorted."""
-    index = layout.find_layer(gds_layer, 0)
+    index = layout.find_layer(LAYERS[metal_name], 0)
     if index is None:
         return []
     metal = db.Region(top.begin_shapes_rec(index))
@@ -75,11 +58,11 @@ def places(layout, top, gds_layer, space, width, run):
 def check(path, rules_json=RULES_JSON, out=sys.stdout):
     """Print each rule's places; return {rule: places} for the rules that have any."""
     values = rule_values(rules_json)
-    layout, top = read(path)
+    layout, top = read_gds(path)
     misses = {}
-    for rule, metal, gds_layer, _ in RULES:
+    for rule, metal, _ in RULES:
         space, width, run = values[rule]
-        found = places(layout, top, gds_layer, space, width, run)
+        found = places(layout, top, metal, space, width, run)
         out.write("%-5s %-7s %.2f um beside a line wider than %.2f um over more than %.1f um: %d place%s\n"
                   % (rule, metal, space, width, run, len(found), "" if len(found) == 1 else "s"))
         for x, y, gap in found:
